@@ -7,44 +7,60 @@ Front-end start-up from power-down
 * Supply
 vvdda vdda 0 {vdd}
 
-* Enable at 1 us with a 5 ns edge, through the level shifter output resistance
-venable enable_source 0 pwl(0 0 1u 0 1.005u {vdd})
-venable_b enable_b_source 0 pwl(0 {vdd} 1u {vdd} 1.005u 0)
-renable enable_source en 1k
-renable_b enable_b_source en_b 1k
+* Cold front end, enabled at 1 us with a 5 ns edge through the shifter's output resistance
+venable_cold enable_cold_source 0 pwl(0 0 1u 0 1.005u {vdd})
+venable_b_cold enable_b_cold_source 0 pwl(0 {vdd} 1u {vdd} 1.005u 0)
+renable_cold enable_cold_source en_cold 1k
+renable_b_cold enable_b_cold_source en_b_cold 1k
 
-* Two front ends, one with d2 preset low and one with d2 preset near vdda
-xlow vdda en en_b vbp_low vcm_low vbe_low iptat_low rctat_low frontend_loaded
-xhigh vdda en en_b vbp_high vcm_high vbe_high iptat_high rctat_high frontend_loaded
-.ic v(xlow.xfe.d2)=0 v(xhigh.xfe.d2)={vdd}
+* Repeated request: running from 1 us, off at 56 us, enabled again at 57 us
+* The power-down clamp discharges d2 long before the second enable, so a d2 preset cannot
+* test the high start. This front end instead wakes with vcm, V_REF's filter input, the
+* thermal nodes and every unclamped node where the last report left them.
+venable_again enable_again_source 0 pwl(0 0 1u 0 1.005u {vdd} 56u {vdd} 56.005u 0 57u 0 57.005u {vdd})
+venable_b_again enable_b_again_source 0 pwl(0 {vdd} 1u {vdd} 1.005u 0 56u 0 56.005u {vdd} 57u {vdd} 57.005u 0)
+renable_again enable_again_source en_again 1k
+renable_b_again enable_b_again_source en_b_again 1k
+
+xcold vdda en_cold en_b_cold vbp_cold vcm_cold vbe_cold iptat_cold rctat_cold frontend_loaded
+xagain vdda en_again en_b_again vbp_again vcm_again vbe_again iptat_again rctat_again frontend_loaded
+.ic v(xcold.xfe.d2)=0
 
 .control
 set num_threads=1
-save v(xlow.xfe.xcore.rtop) v(xlow.xfe.xcore.q8) v(xhigh.xfe.xcore.rtop) v(xhigh.xfe.xcore.q8)
-+ v.xlow.vsum#branch v(vbe_low) v(vcm_low) v(vbp_low)
-tran 10n 151u
+save v(xcold.xfe.xcore.rtop) v(xcold.xfe.xcore.q8) v(xagain.xfe.xcore.rtop) v(xagain.xfe.xcore.q8)
++ v.xcold.vsum#branch v(vbe_cold) v(vcm_cold) v(vbp_cold) v(xagain.xfe.d2)
+tran 10n 157u
 
 * Voltage across R_PTAT and its final value
-let ptat_low = v(xlow.xfe.xcore.rtop) - v(xlow.xfe.xcore.q8)
-let ptat_high = v(xhigh.xfe.xcore.rtop) - v(xhigh.xfe.xcore.q8)
-meas tran final_low find ptat_low at=151u
-meas tran final_high find ptat_high at=151u
+let ptat_cold = v(xcold.xfe.xcore.rtop) - v(xcold.xfe.xcore.q8)
+let ptat_again = v(xagain.xfe.xcore.rtop) - v(xagain.xfe.xcore.q8)
+meas tran final_cold find ptat_cold at=157u
+meas tran final_again find ptat_again at=157u
 
-* Time of the last exit from the 0.1 % band
-let error_low = abs(ptat_low / final_low - 1)
-let error_high = abs(ptat_high / final_high - 1)
-meas tran last_low when error_low=1e-3 cross=last
-meas tran last_high when error_high=1e-3 cross=last
-let settle_low = (last_low - 1u) / 1u
-let settle_high = (last_high - 1u) / 1u
-echo "settle_us = $&settle_low"
-echo "settle_us = $&settle_high"
+* Refuse a second start that begins settled, which would test nothing
+meas tran ptat_off find ptat_again at=56.9u
+meas tran d2_off find v(xagain.xfe.d2) at=56.9u
+echo "second start from $&ptat_off V across R_PTAT and d2 at $&d2_off V"
+if ptat_off > 0.5 * final_again
+  echo "Error: the front end still ran at the second enable edge"
+end
+
+* Time of the last exit from the 0.1 % band, from each enable edge
+let error_cold = abs(ptat_cold / final_cold - 1)
+let error_again = abs(ptat_again / final_again - 1)
+meas tran last_cold when error_cold=1e-3 cross=last
+meas tran last_again when error_again=1e-3 cross=last
+let settle_cold = (last_cold - 1u) / 1u
+let settle_again = (last_again - 57u) / 1u
+echo "settle_us = $&settle_cold"
+echo "settle_us = $&settle_again"
 
 * Final I_PTAT into the iptat load and the bias levels
-meas tran iptat_final find v.xlow.vsum#branch at=151u
-meas tran vbe_final find v(vbe_low) at=151u
-meas tran vcm_final find v(vcm_low) at=151u
-meas tran vbp_final find v(vbp_low) at=151u
+meas tran iptat_final find v.xcold.vsum#branch at=157u
+meas tran vbe_final find v(vbe_cold) at=157u
+meas tran vcm_final find v(vcm_cold) at=157u
+meas tran vbp_final find v(vbp_cold) at=157u
 let iptat_micro = iptat_final / 1u
 echo "iptat_ua = $&iptat_micro"
 echo "vbe_v = $&vbe_final"

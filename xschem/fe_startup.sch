@@ -44,7 +44,7 @@ C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=en_b}
 C {lab_pin.sym} 1060 30 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 1060 0 0 1 {name=l20 lab=vss}
 T {current detector latch} -40 210 0 0 0.3 0.3 {}
-T {latched off once the replica runs, so nothing flows here afterwards} -40 230 0 0 0.2 0.2 {}
+T {latched off once the replica runs, and re-armed by the reference sink} -40 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 280 0 0 {name=MR l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 250 0 1 {name=l21 lab=x}
 C {lab_pin.sym} -20 280 0 0 {name=l22 lab=en_b}
@@ -78,6 +78,37 @@ C {lab_pin.sym} 1320 250 0 1 {name=l41 lab=xb}
 C {lab_pin.sym} 1280 280 0 0 {name=l42 lab=x}
 C {lab_pin.sym} 1320 310 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1320 280 0 1 {name=l44 lab=vss}
+T {re-arm reference} 1500 210 0 0 0.3 0.3 {}
+T {A weak sink on x that flows whenever the sensor is enabled. If the loop starves after the one-shot has fired, MK falls below it and x falls, which re-arms the start-up.} 1500 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 280 0 0 {name=MRS l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {off in power-down} 1540 325 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1580 250 0 1 {name=l63 lab=vdda}
+C {lab_pin.sym} 1540 280 0 0 {name=l64 lab=en_b}
+C {lab_pin.sym} 1580 310 0 1 {name=l65 lab=rs1}
+C {lab_pin.sym} 1580 280 0 1 {name=l66 lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1820 280 0 0 {name=MRP1 l=100u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {strong-inversion diode stack, 8 to 40 nA over the corners} 1800 325 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1840 250 0 1 {name=l67 lab=rs1}
+C {lab_pin.sym} 1800 280 0 0 {name=l68 lab=rs2}
+C {lab_pin.sym} 1840 310 0 1 {name=l69 lab=rs2}
+C {lab_pin.sym} 1840 280 0 1 {name=l70 lab=rs1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2080 280 0 0 {name=MRP2 l=100u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {own well, no body effect} 2060 325 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2100 250 0 1 {name=l71 lab=rs2}
+C {lab_pin.sym} 2060 280 0 0 {name=l72 lab=rs3}
+C {lab_pin.sym} 2100 310 0 1 {name=l73 lab=rs3}
+C {lab_pin.sym} 2100 280 0 1 {name=l74 lab=rs2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2340 280 0 0 {name=MRN l=100u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2360 250 0 1 {name=l75 lab=rs3}
+C {lab_pin.sym} 2320 280 0 0 {name=l76 lab=rs3}
+C {lab_pin.sym} 2360 310 0 1 {name=l77 lab=vss}
+C {lab_pin.sym} 2360 280 0 1 {name=l78 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 280 0 0 {name=MRM l=100u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {five times MRN, 5 to 9 % of MK running, above MK in the starved state} 2580 325 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2620 250 0 1 {name=l79 lab=x}
+C {lab_pin.sym} 2580 280 0 0 {name=l80 lab=rs3}
+C {lab_pin.sym} 2620 310 0 1 {name=l81 lab=vss}
+C {lab_pin.sym} 2620 280 0 1 {name=l82 lab=vss}
 T {start-up source} -40 490 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 560 0 0 {name=MS1 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 530 0 1 {name=l45 lab=vdda}
@@ -102,6 +133,12 @@ C {lab_pin.sym} 280 810 0 1 {name=l57 lab=sd}
 C {lab_pin.sym} 240 840 0 0 {name=l58 lab=en}
 C {lab_pin.sym} 280 870 0 1 {name=l59 lab=vref}
 C {lab_pin.sym} 280 840 0 1 {name=l60 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 840 0 0 {name=MSF l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {bypasses the V_REF filter while the start-up runs, so d2, V_REF and the OTA input agree when the latch flips} 500 885 0 0 0.15 0.15 {}
+C {lab_pin.sym} 540 810 0 1 {name=l103 lab=vref_filtered}
+C {lab_pin.sym} 500 840 0 0 {name=l104 lab=xb}
+C {lab_pin.sym} 540 870 0 1 {name=l105 lab=vref}
+C {lab_pin.sym} 540 840 0 1 {name=l106 lab=vss}
 T {wire loads} -40 1050 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1120 0 0 {name=CW1 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 0 1090 0 1 {name=l61 lab=x}
