@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/spice/%.spice)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist deps unit test report conversion clean
+.PHONY: all netlist deps unit test report conversion crossings clean
 
 all: netlist logic-build
 
@@ -38,6 +38,10 @@ conversion: netlist
 # Simulate one whole report at typical and print the decoded temperature
 report: deps all
 	signoff sim signoff/husotherm.toml report --corner tt
+
+# Run each block's shortest bench at the crossings of the specification's ranges
+crossings: deps all
+	$(PYTHON) scripts/crossings.py doc/crossings.md
 
 # Netlist each leaf schematic as a subcircuit
 netlist: $(NETLISTS)
