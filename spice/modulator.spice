@@ -11,7 +11,7 @@ xdump vdda vss vbp vbe dump dump dumper
 
 * second integrator, switched capacitor
 xint2 vdda vss ph1 ph1_b ph2 ph2_b en_b v1 vcm int2_n v2 sc_int2
-xota2 vdda vss vbp vcm int2_n v2 ota_miller
+xota2 vdda vss vbp vcm int2_n v2 ota_sc
 
 * quantizer
 xclock vdda vss ck ph1 ph1_b ph2 ph2_b latch clockgen
