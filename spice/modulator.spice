@@ -14,8 +14,8 @@ xint2 vdda vss ph1 ph1_b ph2 ph2_b en_b v1 vcm int2_n v2 sc_int2
 xota2 vdda vss vbp vcm int2_n v2 ota_sc
 
 * quantizer
-xclock vdda vss ck ph1 ph1_b ph2 ph2_b latch clockgen
-xcomp vdda vss latch v2 v1 vcm bs bs_b comparator
+xclock vdda vss en_b ck ph1 ph1_b ph2 ph2_b latch clockgen
+xcomp vdda vss en_b latch v2 v1 vcm bs bs_b comparator
 
 * vcm decoupling against comparator kickback and switch charge
 xccm vcm vss cap_cmim w=40u l=40u

@@ -7,14 +7,15 @@ E {}
 T {StrongARM comparator with set-reset latch} 0 -760 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -700 0 0 {name=p1 lab=vdda}
 C {iopin.sym} -400 -670 0 0 {name=p2 lab=vss}
-C {ipin.sym} -400 -640 0 0 {name=p3 lab=latch}
-C {ipin.sym} -400 -610 0 0 {name=p4 lab=v2}
-C {ipin.sym} -400 -580 0 0 {name=p5 lab=v1}
-C {ipin.sym} -400 -550 0 0 {name=p6 lab=vcm}
-C {opin.sym} -400 -520 0 0 {name=p7 lab=bs}
-C {opin.sym} -400 -490 0 0 {name=p8 lab=bs_b}
-T {tail: 4u so the pair decides in a few ns at slow_cold} 0 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=MT l=0.45u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {ipin.sym} -400 -640 0 0 {name=p3 lab=en_b}
+C {ipin.sym} -400 -610 0 0 {name=p9 lab=latch}
+C {ipin.sym} -400 -580 0 0 {name=p4 lab=v2}
+C {ipin.sym} -400 -550 0 0 {name=p5 lab=v1}
+C {ipin.sym} -400 -520 0 0 {name=p6 lab=vcm}
+C {opin.sym} -400 -490 0 0 {name=p7 lab=bs}
+C {opin.sym} -400 -460 0 0 {name=p8 lab=bs_b}
+T {Keep the tail weak, so that p and q fall slowly enough for the input pairs to set the decision.} 0 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=MT l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=l1 lab=tail}
 C {lab_pin.sym} -20 100 0 0 {name=l2 lab=latch}
 C {lab_pin.sym} 20 130 0 1 {name=l3 lab=vss}
@@ -104,9 +105,9 @@ C {lab_pin.sym} 1020 -280 0 1 {name=l65 lab=reset}
 C {lab_pin.sym} 980 -250 0 0 {name=l66 lab=on}
 C {lab_pin.sym} 1020 -220 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 1020 -250 0 1 {name=l68 lab=vss}
-T {set-reset latch of two NOR gates, minimum size} 1200 -460 0 0 0.2 0.2 {}
+T {set-reset latch of two NOR gates, minimum size, cleared by en_b so that bs rests low} 1200 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -400 0 0 {name=M15 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 -430 0 1 {name=l69 lab=vdda}
+C {lab_pin.sym} 1220 -430 0 1 {name=l69 lab=nor1_y}
 C {lab_pin.sym} 1180 -400 0 0 {name=l70 lab=reset}
 C {lab_pin.sym} 1220 -370 0 1 {name=l71 lab=nor1_x}
 C {lab_pin.sym} 1220 -400 0 1 {name=l72 lab=vdda}
@@ -166,6 +167,16 @@ C {lab_pin.sym} 1820 -280 0 1 {name=l97 lab=bs_b}
 C {lab_pin.sym} 1780 -250 0 0 {name=l98 lab=latch_q}
 C {lab_pin.sym} 1820 -220 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} 1820 -250 0 1 {name=l100 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 200 0 0 {name=M27 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 170 0 1 {name=l125 lab=vdda}
+C {lab_pin.sym} 1180 200 0 0 {name=l126 lab=en_b}
+C {lab_pin.sym} 1220 230 0 1 {name=l127 lab=nor1_y}
+C {lab_pin.sym} 1220 200 0 1 {name=l128 lab=vdda}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 200 0 0 {name=M28 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 170 0 1 {name=l129 lab=latch_q}
+C {lab_pin.sym} 1380 200 0 0 {name=l130 lab=en_b}
+C {lab_pin.sym} 1420 230 0 1 {name=l131 lab=vss}
+C {lab_pin.sym} 1420 200 0 1 {name=l132 lab=vss}
 T {wire loads} 2000 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2000 -400 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 2000 -430 0 1 {name=l101 lab=on}

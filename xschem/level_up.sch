@@ -90,8 +90,8 @@ C {lab_pin.sym} 920 -120 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 -150 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {matches M5} 1040 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -300 0 0 {name=M7
-l=0.4u
-w=4u
+l=0.45u
+w=1u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -101,10 +101,10 @@ C {lab_pin.sym} 1420 -330 0 1 {name=l25 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1380 -300 0 0 {name=l26 sig_type=std_logic lab=node_a}
 C {lab_pin.sym} 1420 -270 0 1 {name=l27 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1420 -300 0 1 {name=l28 sig_type=std_logic lab=vdda}
-T {drives 200 fF up in about 2 ns} 1540 -320 0 0 0.2 0.2 {}
+T {small, because node_a rises slowly and a wide inverter would conduct through the edge} 1540 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -150 0 0 {name=M8
 l=0.45u
-w=2u
+w=0.5u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -114,10 +114,10 @@ C {lab_pin.sym} 1420 -180 0 1 {name=l29 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1380 -150 0 0 {name=l30 sig_type=std_logic lab=node_a}
 C {lab_pin.sym} 1420 -120 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 -150 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {drives 200 fF down in about 2 ns} 1540 -170 0 0 0.2 0.2 {}
+T {drives the clock generator, and en_b, where a slow edge does no harm} 1540 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -300 0 0 {name=M9
-l=0.4u
-w=4u
+l=0.45u
+w=1u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -130,7 +130,7 @@ C {lab_pin.sym} 1820 -300 0 1 {name=l36 sig_type=std_logic lab=vdda}
 T {matches M7, equal loads on both latch nodes} 1940 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -150 0 0 {name=M10
 l=0.45u
-w=2u
+w=0.5u
 ng=1
 m=1
 model=sg13_hv_nmos
