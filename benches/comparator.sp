@@ -7,7 +7,7 @@ Comparator decisions at 2 mV and the hold of bs
 vvdda vdda 0 {vdd}
 vvddd vddd 0 {vddd}
 
-* Clock at vdda level with real edges, falling at 1 us and every 1 us after
+* Clock at vdda level with real edges, falling at 1 us and every 1 us after, enable while ck is low
 vck ck_source 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 rck ck_source ck 1k
 ven_b en_b_source 0 pwl(0 {vdd} 0.3u {vdd} 0.302u 0)
@@ -46,10 +46,25 @@ xbit bit_b bit vddd 0 sg13g2_inv_1
 
 .control
 set num_threads=1
-save v(bs) v(sign) v(ck) v(vdda)
+save v(bs) v(sign) v(ck) v(vdda) v(latch)
 echo "comparator: 9 clock periods, 8 decisions"
 tran 1n 9.5u
 let half = mean(v(vdda)) / 2
+
+* Check that bs rests low while disabled and that no evaluation starts before the first high ck
+let bs_disabled = -100
+let latch_early = -100
+meas tran bs_disabled find v(bs) at=0.25u
+meas tran latch_early max v(latch) from=0.31u to=0.49u
+let early_faults = 0
+if bs_disabled lt -1 or bs_disabled gt half
+  let early_faults = early_faults + 1
+end
+if latch_early lt -1 or latch_early gt half
+  let early_faults = early_faults + 1
+end
+echo "early_faults = $&early_faults"
+
 let wrong = 0
 let unheld = 0
 let failed = 0
@@ -64,14 +79,14 @@ while k < 8
   let t_mid = edge + 0.55u
   let t_late = edge + 0.98u
   let sign_now = 0
-  let b_early = -1
-  let b_mid = -1
-  let b_late = -1
+  let b_early = -100
+  let b_mid = -100
+  let b_late = -100
   meas tran sign_now find v(sign) at=$&t_input
   meas tran b_early find v(bs) at=$&t_early
   meas tran b_mid find v(bs) at=$&t_mid
   meas tran b_late find v(bs) at=$&t_late
-  if b_early lt 0 or b_mid lt 0 or b_late lt 0 or sign_now eq 0
+  if b_early lt -1 or b_mid lt -1 or b_late lt -1 or sign_now eq 0
     let failed = failed + 1
   end
   let bit = b_early gt half

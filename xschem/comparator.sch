@@ -15,7 +15,7 @@ C {ipin.sym} -400 -520 0 0 {name=p6 lab=vcm}
 C {opin.sym} -400 -490 0 0 {name=p7 lab=bs}
 C {opin.sym} -400 -460 0 0 {name=p8 lab=bs_b}
 T {Keep the tail weak, so that p and q fall slowly enough for the input pairs to set the decision.} 0 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=MT l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=MT l=3u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=l1 lab=tail}
 C {lab_pin.sym} -20 100 0 0 {name=l2 lab=latch}
 C {lab_pin.sym} 20 130 0 1 {name=l3 lab=vss}
