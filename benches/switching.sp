@@ -75,6 +75,7 @@ let steer_vdda_ua = -(steer_a + 0.5u) * 1e6
 let level_down_vddd_ua = -down_d * 1e6
 let switching_vdda_ua = level_up_vdda_ua + clockgen_vdda_ua + comparator_vdda_ua
 let switching_vddd_ua = level_up_vddd_ua + level_down_vddd_ua
+let total_vdda_ua = switching_vdda_ua + steer_vdda_ua
 echo "level_up_vdda_ua = $&level_up_vdda_ua"
 echo "level_up_vddd_ua = $&level_up_vddd_ua"
 echo "clockgen_vdda_ua = $&clockgen_vdda_ua"
@@ -83,6 +84,7 @@ echo "steer_vdda_ua = $&steer_vdda_ua"
 echo "level_down_vddd_ua = $&level_down_vddd_ua"
 echo "switching_vdda_ua = $&switching_vdda_ua"
 echo "switching_vddd_ua = $&switching_vddd_ua"
+echo "total_vdda_ua = $&total_vdda_ua"
 rusage totiter accept time
 .endc
 .end
