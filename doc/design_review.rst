@@ -4,7 +4,9 @@ Design review
 The plan was read against the specification before any circuit was drawn, by reviewers who
 had only the requirements and the plan. Each finding gives a failing case that was worked by
 hand. The table keeps what was found, how the design answers it, and which bench or run
-covers it. A second reading of the plan added R10.
+covers it. A second reading of the plan added R10. R11 to R17 come from a review of the first
+circuit, read as netlists and benches with one block transient of the first integrator, and
+of the CTAT source that it led to.
 
 .. list-table::
    :header-rows: 1
@@ -93,3 +95,66 @@ covers it. A second reading of the plan added R10.
        the OTA through 3.2 MOhm of rppd and 0.49 pF of cap_cmim, a pole near 100 kHz, and the
        bench gives 68 to 70 deg at every corner, with start-up still inside 45 us.
      - Bench loop, whose break at vgn opens the V_REF path too, at every corner.
+   * - R11
+     - I_CTAT was drawn from the first integrator's summing node. OTA1's Miller capacitor is
+       charged while v1 ramps, so the virtual ground sagged about 12 mV in every bit-1 ramp and
+       I_CTAT reached the integrator 2.3 % low, +3.4 C untrimmed at tt and +5.7 C at fast_hot.
+     - serious
+     - The new cell ctat_source forces VBE of Q_C across R_CTAT with its own two-stage
+       amplifier and an NMOS follower. Both currents reach the summing node as cascoded drains,
+       steered between sum and dump, and OTA1 and the dumper hold both nodes at vcm.
+     - Bench ctat at every corner (ctat_source_phase_margin); bench charge, the charge each
+       bit delivers against I x T; bench early at every corner (untrimmed_error).
+   * - R12
+     - OTA2 reused OTA1's cell with an output pull-up that only OTA1 needs (0.75 uA), and
+       1.37 uA of the 10.04 uA active current was switching current.
+     - serious
+     - OTA2 has its own cell ota_sc at 0.75 uA. The level shifters' output inverters, the
+       clock generator and the comparator tail were made smaller.
+     - Bench report (active_current); bench switching (switching_current, tt); bench ota2
+       prints the residue of the largest v1 - vcm step at every corner.
+   * - R13
+     - With the clock gated low, the StrongARM sat in evaluation with its inputs below
+       threshold, and after the vdda ramp its outputs rested at a middle level that drew
+       29.6 uA at fast_hot.
+     - serious
+     - The comparator is held in reset while enable is low, en_b forces the SR latch and bs,
+       and the clock generator arms the comparator only after the first high clock, so the
+       first evaluation follows a full precharge.
+     - Bench powerdown with vdda ramped and the clock running (powerdown_current at fast_hot,
+       powerdown_current_every_corner); bench comparator (comparator_reset).
+   * - R14
+     - The startup bench preset d2 at vdda, but the power-down clamp discharges it in about
+       0.2 us, before enable, so both start-up runs were the same case.
+     - moderate
+     - The second case is now a repeated request: the front end runs from 1 us, is disabled
+       at 56 us and enabled again at 57 us, so vcm, the thermal nodes and every unclamped node
+       start where the last report left them. That case took 52 us at slow_cold, because the
+       one-shot released vgn while the filtered V_REF still lagged d2. The filter is now
+       bypassed while the start-up runs.
+     - Bench startup, both cases at every corner (startup_time).
+   * - R15
+     - After the one-shot start-up has switched off, a kick can leave the self-biased loop in
+       a starved state. A 1 us pull of vgn to vss left the first circuit at zero current.
+     - moderate
+     - The start-up re-arms. A weak sink mirrored from a diode stack, which flows only while
+       the sensor is enabled, pulls the latch node x low whenever the replica current in MK
+       falls below 5 to 9 % of its running value, and the start-up sequence runs again.
+     - Bench recovery, a 1 us kick on vgn and on vbp through 10 kOhm at every corner
+       (loop_recovery, a row of the project's own).
+   * - R16
+     - The CTAT amplifier's offset adds to VBE across R_CTAT. An input stage like OTA1's
+       (sigma 3.8 mV) would leave 0.9 C (3 sigma) at 110 C after the 27 C trim.
+     - serious
+     - The amplifier's input pair and load are sized for sigma(V_os) near 0.8 mV, with the
+       sigma written beside each device, and its systematic offset stays below 0.3 mV.
+     - Bench mismatch, 20 fixed seeds at every corner (mismatch_trimmed_hot,
+       mismatch_trimmed_cold); the model (not built yet, listed in signoff/pending).
+   * - R17
+     - A single-stage amplifier cannot reach the follower's gate, near 1.50 V at slow_cold,
+       from a PMOS tail whose inputs sit at vbe, so I_CTAT would come out 20 % low.
+     - moderate
+     - ctat_source is a two-stage Miller amplifier with R_z near 1/gm2, and the follower's
+       gate is clamped to vss while disabled.
+     - Bench ctat with the follower's drain on sum and on dump, at every corner
+       (ctat_source_phase_margin).
