@@ -63,6 +63,7 @@ exec klayout -zz -r layout/unit_cells.py -rd output=$units_gds \
     -rd signal_w=[expr {double($signal_w) / $signal_units}]u -rd signal_l=${signal_l}u \
     -rd pcascode_w=${pcascode_w}u -rd pcascode_l=${pcascode_l}u \
     -rd res_w=${res_w}u -rd res_l=${res_l}u -rd tap_l=6u \
+    -rd ptap_row_w=[format %.2f [expr {(2 + 2 * $mirror_units) * ($mirror_l + 0.68 + 0.5)}]]u \
     -rd ntap_row_w=[format %.2f [expr {(2 + 4 * $signal_units) * ($signal_l + 0.68 + 1.2)}]]u >@ stdout 2>@ stderr
 
 if {![file exists $units_gds]} {
@@ -336,6 +337,14 @@ if {[dict get $counts q1] != $q1_units || [dict get $counts q8] != $q8_units || 
 }
 set bjt_top [expr {$bjt_y0 + ($bjt_rows - 1) * $bjt_pitch + 4.0}]
 
+# Tie rows are joined to their trunk on metal1 once the trunks are placed
+set tie_rows {}
+proc tie_row {cell net x y} {
+    global tie_rows
+    place $cell $x $y
+    lappend tie_rows [list $net $x $y]
+}
+
 # NMOS voltage mirror row, N1 and N2 interdigitated
 set mirror_unit_w [expr {double($mirror_w) / $mirror_units}]
 set nmos_x0 4.0
@@ -353,6 +362,8 @@ channel mirror_sd [expr {$mirror_y0 - $channel_gap}] -1
 channel mirror_gate [expr {$mirror_y0 + $mirror_unit_w + 1.4}] 1
 set mirror_right [mos_row mirror $devices $mirror_unit_w $mirror_l $nmos_x0 $mirror_y0 [expr {$mirror_l + 0.68 + 0.5}]]
 tap [expr {$nmos_x0 - 2.5}] [expr {$mirror_y0 + 2}] mirror_sd
+tie_row fe_ptap_row vss $nmos_x0 [expr {$mirror_y0 - 5.5}]
+tie_row fe_ptap_row vss $nmos_x0 [expr {$mirror_y0 + $mirror_unit_w + 2.8}]
 
 # NMOS cascode row
 set ncascode_y0 [expr {$mirror_y0 + $mirror_unit_w + 1.4 + 2 * 0.7 + 6.5}]
@@ -382,7 +393,8 @@ channel signal_sd [expr {$signal_y0 - $channel_gap}] -1
 channel signal_gate [expr {$signal_y0 + $signal_unit_w + 1.4}] 1
 set signal_right [mos_row signal $devices $signal_unit_w $signal_l $pmos_x0 $signal_y0 [expr {$signal_l + 0.68 + 1.2}]]
 
-set pcascode_y0 [expr {$signal_y0 + $signal_unit_w + 1.4 + 2 * 0.7 + $channel_gap + 9 * 0.7}]
+set ntap_y_mid [expr {$signal_y0 + $signal_unit_w + 1.4 + 0.7 + 1.3}]
+set pcascode_y0 [expr {$ntap_y_mid + 1.0 + 0.6 + $channel_gap + 9 * 0.7}]
 set devices {
     {fe_pmos_cascode vdda vdda vdda}
     {fe_pmos_cascode p1d vgp vcp}
@@ -395,16 +407,14 @@ channel pcascode_sd [expr {$pcascode_y0 - $channel_gap}] -1
 channel pcascode_gate [expr {$pcascode_y0 + $pcascode_w + 1.4}] 1
 mos_row pcascode $devices $pcascode_w $pcascode_l $pmos_x0 $pcascode_y0 [expr {$pcascode_l + 0.68 + 1.2}]
 set ntap_y2 [expr {$pcascode_y0 + $pcascode_w + 1.4 + 2 * 0.7 + 1.0}]
+puts "rows at y: resistors $res_y0, bipolar $bjt_y0, mirror $mirror_y0, NMOS cascodes $ncascode_y0,\
+    signal $signal_y0, PMOS cascodes $pcascode_y0"
 
-# NWell ties above and below the PMOS block, tied to vdda on metal1 at the right
-set ntap_width [expr {$signal_right - $pmos_x0}]
-set nwell_x2 [expr {$signal_right + 1.0}]
-foreach y [list $ntap_y1 $ntap_y2] {
-    place fe_ntap_row $pmos_x0 $y
-    rect metal1 [expr {$pmos_x0 + 0.5}] [expr {$y + 0.11}] [expr {$signal_right + 3.0}] [expr {$y + 0.89}]
-    lappend ntap_rows [expr {$y + 0.5}]
+# NWell ties below, between and above the PMOS rows
+foreach y [list $ntap_y1 $ntap_y_mid $ntap_y2] {
+    tie_row fe_ntap_row vdda $pmos_x0 $y
 }
-rect nwell [expr {$pmos_x0 - 1.0}] [expr {$ntap_y1 - 1.0}] $nwell_x2 [expr {$ntap_y2 + 2.0}]
+rect nwell [expr {$pmos_x0 - 1.0}] [expr {$ntap_y1 - 1.0}] [expr {$signal_right + 1.0}] [expr {$ntap_y2 + 2.0}]
 
 # Trunks on metal3, one per net, right of every row
 set right [expr {max($res_right, $mirror_right, $signal_right, $bjt_x0 + $bjt_cols * $bjt_pitch) + 4.0}]
@@ -423,12 +433,14 @@ for {set row 0} {$row < $bjt_rows} {incr row} {
     rect metal2 [expr {$bjt_x0 - 6.0}] [expr {$y - 0.5}] [expr {[dict get $trunk_x vss] + 0.25}] [expr {$y + 0.5}]
     trunk_row vss $y
 }
-foreach y $ntap_rows {
-    set x [dict get $trunk_x vdda]
-    rect metal1 [expr {$signal_right + 2.5}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
+foreach tie $tie_rows {
+    lassign $tie net x0 y0
+    set x [dict get $trunk_x $net]
+    set y [expr {$y0 + 0.5}]
+    rect metal1 [expr {$x0 + 0.5}] [expr {$y0 + 0.11}] [expr {$x + 0.25}] [expr {$y0 + 0.89}]
     rect metal2 [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
     via via1 $x $y
-    trunk_row vdda $y
+    trunk_row $net $y
 }
 
 # Draw the trunks and label them, ports first

@@ -4,7 +4,8 @@ import pya
 
 output = globals().get("output", "build/layout/fe_core_units.gds")
 names = ["mirror_w", "mirror_l", "ncascode_w", "ncascode_l", "signal_w", "signal_l",
-         "pcascode_w", "pcascode_l", "res_w", "res_l", "tap_l", "ntap_row_w"]
+         "pcascode_w", "pcascode_l", "res_w", "res_l", "tap_l", "ntap_row_w",
+         "ptap_row_w"]
 sizes = {name: globals()[name] for name in names}
 library = pya.Library.library_by_name("SG13_dev")
 if library is None:
@@ -19,6 +20,7 @@ units = [
     ("fe_pmos_cascode", "pmosHV", {"w": sizes["pcascode_w"], "l": sizes["pcascode_l"], "ng": "1"}),
     ("fe_rppd_unit", "rppd", {"w": sizes["res_w"], "l": sizes["res_l"], "b": "0"}),
     ("fe_ptap", "ptap1", {"w": "1u", "l": sizes["tap_l"]}),
+    ("fe_ptap_row", "ptap1", {"w": sizes["ptap_row_w"], "l": "1u"}),
     ("fe_ntap_row", "ntap1", {"w": sizes["ntap_row_w"], "l": "1u"}),
 ]
 

@@ -12,7 +12,7 @@ build/layout/fe_core.gds: layout/fe_core.tcl layout/unit_cells.py
 	@rm -f $@
 	@echo "magic layout/fe_core.tcl"
 	@magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/fe_core.tcl > build/layout/magic.log 2>&1 < /dev/null
-	@grep -E '^(unit |channel |bipolar |R_PTAT |fe_core |wrote )' build/layout/magic.log
+	@grep -E '^(unit |channel |bipolar |R_PTAT |rows |fe_core |wrote )' build/layout/magic.log
 	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
 
 # Drop the estimated wire loads, because the extracted layout brings its own
