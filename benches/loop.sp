@@ -1,72 +1,9 @@
 Front-end mirror loop phase margin
 
-* Supplies and enable, held running
-vvdda vdda 0 {vdd}
-ven en 0 {vdd}
-venb en_b 0 0
+.include $ROOT/benches/loop.inc
 
-* Front-end cells, with the loop broken at fe_ota's output
-* Break vgn between fe_ota, which holds C_c and R_z, and the gates it drives (N1, N2, N3,
-* start-up and clamps), so the mirror path and the V_REF path through N3 both return through
-* the probe. C_c stays on the amplifier side as in any two-stage amplifier, because on the
-* gate side it would close a local positive loop (vgn, N2, d2, C_c) outside the probe.
-xcore vdda 0 vgn vgp vcn vcp d2 vbe iptat rctat fe_core
-xbias vdda 0 vgn vbp vcn vcp vref vref_filtered vcm fe_bias
-xota vdda 0 en_b vbp vref_filtered d2 vgn_ota fe_ota
-xstart vdda 0 en en_b vbp vgp vgn d2 vref vref_filtered fe_startup
-
-* Tian probe, voltage in series and current into the amplifier side
-vinject vgn_ota vgn dc 0 ac 0
-iinject 0 vgn_ota dc 0 ac 0
-
-* Modulator stand-in with 32 bias units on vbp, vcm decoupling, and iptat and rctat near vbe
-xbias_users bias_sink vbp vdda vdda sg13_hv_pmos w=2u l=8u ng=1 m=32
-xbias_sink bias_sink bias_sink 0 0 sg13_hv_nmos w=2u l=8u ng=1 m=32
-xcm vcm 0 cap_cmim w=36u l=36u m=1
-xsum iptat iptat 0 0 npn13G2 Nx=8
-xdump_bias dump_gate vbp vdda vdda sg13_hv_pmos w=2u l=8u ng=1 m=5
-xdump_diode dump_gate dump_gate dump_ref 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
-xdump_ref dump_ref dump_ref 0 0 npn13G2 Nx=8
-xdump vdda dump_gate rctat 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
-
-* Start from the running state at each corner
-* Guess every node from its settled start-up value, picked by the corner's supply. A guess
-* from another corner can land the operating point in the zero-current state. Each npn13G2
-* thermal node starts at zero rise, or its self-heating model can return NaN at 110 C.
-.param cold = {vdd < 3.1}
-.param hot = {vdd > 3.5}
-.nodeset v(vgn)={cold ? 1.503 : hot ? 1.039 : 1.327}
-+ v(d2)={cold ? 1.370 : hot ? 0.956 : 1.221}
-+ v(vref)={cold ? 1.371 : hot ? 0.957 : 1.223}
-+ v(vref_filtered)={cold ? 1.371 : hot ? 0.957 : 1.223}
-+ v(vgp)={cold ? 1.839 : hot ? 2.501 : 2.184}
-+ v(vcn)={cold ? 1.778 : hot ? 1.443 : 1.644}
-+ v(vcp)={cold ? 1.601 : hot ? 2.089 : 1.887}
-+ v(xcore.q1)={cold ? 0.685 : hot ? 0.478 : 0.611}
-+ v(xcore.rtop)={cold ? 0.685 : hot ? 0.478 : 0.611}
-+ v(xcore.q8)={cold ? 0.639 : hot ? 0.407 : 0.556}
-+ v(xcore.n1d)={cold ? 0.887 : hot ? 0.767 : 0.842}
-+ v(xcore.n2d)={cold ? 0.886 : hot ? 0.761 : 0.839}
-+ v(xcore.p1d)={cold ? 2.513 : hot ? 2.873 : 2.739}
-+ v(xcore.p2d)={cold ? 2.512 : hot ? 2.872 : 2.738}
-+ v(xbias.qb)={cold ? 0.686 : hot ? 0.479 : 0.611}
-+ v(xbias.qr)={cold ? 0.686 : hot ? 0.479 : 0.611}
-+ v(xbias.qm)={cold ? 0.686 : hot ? 0.479 : 0.611}
-+ v(xbias.qcn)={cold ? 0.686 : hot ? 0.479 : 0.611}
-+ v(xbias.vbn)={cold ? 0.722 : hot ? 0.561 : 0.655}
-+ v(xota.tail)={cold ? 2.349 : hot ? 2.030 : 2.254}
-+ v(xota.na)={cold ? 0.774 : hot ? 0.642 : 0.717}
-+ v(vbp)={cold ? 2.071 : hot ? 2.882 : 2.467}
-+ v(vcm)={cold ? 1.371 : hot ? 0.957 : 1.223}
-+ v(vbe)={cold ? 0.670 : hot ? 0.455 : 0.593}
-+ v(iptat)={cold ? 0.670 : hot ? 0.455 : 0.593}
-+ v(rctat)={cold ? 0.665 : hot ? 0.501 : 0.604}
-+ v(dump_ref)={cold ? 0.675 : hot ? 0.463 : 0.599}
-+ v(dump_gate)={cold ? 1.602 : hot ? 1.199 : 1.447}
-+ v(bias_sink)={cold ? 0.722 : hot ? 0.561 : 0.655}
-+ v(vgn_ota)={cold ? 1.503 : hot ? 1.039 : 1.327}
-+ v(xstart.x)={vdd} v(xstart.xb)=0
-+ v(xcore.xq1a.t)=0 v(xcore.xq1b.t)=0 v(xcore.xq1c.t)=0 v(xcore.xq1d.t)=0 v(xcore.xq8_1.t)=0
+* Start each npn13G2 of the schematic core at zero rise
+.nodeset v(xcore.xq1a.t)=0 v(xcore.xq1b.t)=0 v(xcore.xq1c.t)=0 v(xcore.xq1d.t)=0 v(xcore.xq8_1.t)=0
 + v(xcore.xq8_2.t)=0 v(xcore.xq8_3.t)=0 v(xcore.xq8_4.t)=0 v(xcore.xq8_5.t)=0
 + v(xcore.xq8_6.t)=0 v(xcore.xq8_7.t)=0 v(xcore.xq8_8.t)=0 v(xcore.xq8_9.t)=0
 + v(xcore.xq8_10.t)=0 v(xcore.xq8_11.t)=0 v(xcore.xq8_12.t)=0 v(xcore.xq8_13.t)=0
@@ -76,45 +13,6 @@ xdump vdda dump_gate rctat 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
 + v(xcore.xq8_26.t)=0 v(xcore.xq8_27.t)=0 v(xcore.xq8_28.t)=0 v(xcore.xq8_29.t)=0
 + v(xcore.xq8_30.t)=0 v(xcore.xq8_31.t)=0 v(xcore.xq8_32.t)=0 v(xcore.xqc1.t)=0
 + v(xcore.xqc2.t)=0 v(xcore.xqc3.t)=0 v(xcore.xqc4.t)=0 v(xcore.xqc5.t)=0 v(xcore.xqc6.t)=0
-+ v(xcore.xqc7.t)=0 v(xcore.xqc8.t)=0 v(xbias.xqba.t)=0 v(xbias.xqbb.t)=0 v(xbias.xqr1.t)=0
-+ v(xbias.xqr2.t)=0 v(xbias.xqm1.t)=0 v(xbias.xqm2.t)=0 v(xbias.xqcn.t)=0 v(xsum.t)=0
-+ v(xdump_ref.t)=0
++ v(xcore.xqc7.t)=0 v(xcore.xqc8.t)=0
 
-.control
-set num_threads=1
-save v(vgn_ota) vinject#branch v(vgn) v(d2) v(xcore.rtop) v(xcore.q8)
-op
-
-* Refuse a zero-current operating point, whose loop gain means nothing
-let ptat_op = v(xcore.rtop) - v(xcore.q8)
-echo "operating point: vgn $&v(vgn) V, d2 $&v(d2) V, across R_PTAT $&ptat_op V"
-if ptat_op < 0.02
-  echo "Error: the front end sits in its zero-current state"
-end
-
-* Inject voltage, then current
-alter vinject acmag=1
-ac dec 20 0.01 100meg
-alter vinject acmag=0
-alter iinject acmag=1
-ac dec 20 0.01 100meg
-
-* Combine both runs into the loop gain (Tian)
-let vv = ac1.v(vgn_ota)
-let iv = ac1.vinject#branch
-let vi = ac2.v(vgn_ota)
-let ii = ac2.vinject#branch
-let loopgain = -1/(1 - 1/(2*(iv*vi - vv*ii) + vv + ii))
-let gain_db = db(loopgain)
-let phase_deg = 180/pi*cph(loopgain)
-
-* Read the crossover
-meas ac ugf when gain_db=0 fall=1
-meas ac phase_at_ugf find phase_deg at=ugf
-let pm = 180 + phase_at_ugf
-let ugf_k = ugf/1000
-echo "pm_deg = $&pm"
-echo "ugf_khz = $&ugf_k"
-rusage totiter accept time
-.endc
 .end

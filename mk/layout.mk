@@ -2,7 +2,9 @@
 
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: layout layout-png
+.PHONY: layout layout-extracted layout-png
+
+all: layout-extracted
 
 # Draw the front-end core and its schematic for LVS
 layout: build/layout/fe_core.gds build/layout/fe_core_lvs.spice
@@ -20,3 +22,21 @@ build/layout/fe_core_lvs.spice: build/spice/fe_core.spice
 	@mkdir -p build/layout
 	sed '/ cparasitic /d' $< > $@
 	@! grep -q cparasitic $@
+
+# Simulate the extraction without its shorted dummies
+# Drop every device whose terminals are all one net. Zero-bias npn13G2 dummies, with their
+# self-heating, stall the operating point, and no shorted device carries current.
+# Rename each npn13G2 to Xq-N so that a bench can set its thermal node. signoff rewrites the
+# node xcore.xN.t of a drawn cell into xcore.xN_t, which does not exist.
+layout-extracted: build/layout/fe_core_extracted.spice
+
+build/layout/fe_core_extracted.spice: build/layout/fe_core.gds build/layout/fe_core_lvs.spice
+	signoff extract signoff/fe_core.toml -D extracted= --out build/layout/extract fe_core
+	@awk '/^X/ { n = 0; for (i = 2; i <= NF && $$i !~ /=/; i++) n = i; \
+	  same = 1; for (i = 3; i < n; i++) if ($$i != $$2) same = 0; \
+	  if (same && n > 3) { dropped++; next } } \
+	  /^X[0-9]+ .* npn13g2 / { $$1 = "Xq-" substr($$1, 2) } { print } \
+	  END { print "dropped " dropped + 0 " shorted dummies" > "/dev/stderr" }' \
+	  build/extracted/fe_core.spice > $@
+	@awk '/ npn13g2 / { printf ".nodeset v(xcore.%s.t)=0\n", tolower($$1) }' $@ > build/layout/fe_core_nodeset.inc
+	@echo "$$(grep -c . build/layout/fe_core_nodeset.inc) npn13G2 thermal nodes set to zero rise"

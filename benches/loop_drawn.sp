@@ -1,0 +1,13 @@
+Front-end mirror loop phase margin with the drawn core
+
+* Schematic cells around the extracted core
+.include $ROOT/build/spice/fe_bias.spice
+.include $ROOT/build/spice/fe_ota.spice
+.include $ROOT/build/spice/fe_startup.spice
+
+.include $ROOT/benches/loop.inc
+
+* Start each npn13G2 of the extracted core at zero rise, named as in its netlist
+.include $ROOT/build/layout/fe_core_nodeset.inc
+
+.end
