@@ -205,9 +205,15 @@ set res_bars [expr {$res_active + 2 * $res_end_dummies}]
 set res_pitch 2.0
 set res_x0 3.0
 set res_y0 [expr {10.0}]
+# Place the first half and mirror it, so that the centroid holds for any count
 set rptat_positions {}
 for {set k 0} {$k < $rptat_units} {incr k} {
-    lappend rptat_positions [expr {$res_end_dummies + int(floor(($k + 0.5) * $res_active / double($rptat_units)))}]
+    if {2 * $k < $rptat_units} {
+        set offset [expr {int(floor(($k + 0.5) * $res_active / double($rptat_units)))}]
+    } else {
+        set offset [expr {$res_active - 1 - [lindex $rptat_positions [expr {$rptat_units - 1 - $k}]] + $res_end_dummies}]
+    }
+    lappend rptat_positions [expr {$res_end_dummies + $offset}]
 }
 set rctat_positions {}
 for {set bar $res_end_dummies} {$bar < $res_end_dummies + $res_active} {incr bar} {

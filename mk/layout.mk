@@ -40,3 +40,9 @@ build/layout/fe_core_extracted.spice: build/layout/fe_core.gds build/layout/fe_c
 	  build/extracted/fe_core.spice > $@
 	@awk '/ npn13g2 / { printf ".nodeset v(xcore.%s.t)=0\n", tolower($$1) }' $@ > build/layout/fe_core_nodeset.inc
 	@echo "$$(grep -c . build/layout/fe_core_nodeset.inc) npn13G2 thermal nodes set to zero rise"
+
+# Picture of the layout for the documents
+layout-png: build/layout/fe_core.gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/fe_core_png.py \
+	  -rd gds=$< -rd png=doc/fe_core_layout.png \
+	  -rd layers=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
