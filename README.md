@@ -72,8 +72,49 @@ make test     # the CI check: build, unit tests, signoff run on every configurat
 
 `make test` builds the leaf netlists from the xschem schematics, compiles the logic for the
 co-simulation, runs the unit tests of the project's scripts, runs `signoff run` on
-signoff/husotherm.toml and prints signoff/pending. `make conversion` refits A and B from a
+every configuration in signoff/ and prints signoff/pending. `make conversion` refits A and B from a
 front-end temperature sweep at typical and rewrites rtl/husotherm_conversion.svh.
+
+## Drawn front-end core
+
+fe_core is drawn by layout/fe_core.tcl in Magic, from IHP PCells that KLayout draws one at a
+time and from the kit's npn13G2 cell, all read in unchanged. Unit counts and device sizes are
+variables at the top of the script. The layout is 191 x 240 um (45,900 um2).
+
+![fe_core layout](doc/fe_core_layout.png)
+
+| Group | Placement |
+|---|---|
+| Q1, Q8, Q_C | 8 x 10 array: Q1 (2 x 2) at the centre of Q8 (6 x 6), Q_C in two columns beside them, a ring of dummies |
+| R_PTAT, R_CTAT | one row of 76 rppd units (w 1 um, l 52 um), R_PTAT spread symmetrically through R_CTAT, two dummies at each end |
+| N1, N2 | four 25 um units each, ABBA ABBA, a dummy at each end, substrate tie rows above and below |
+| NC1, NC2 | one row with a dummy at each end |
+| P1, P2, P_DAC, P_C | two units each in one row, ABCD DCBA, a dummy at each end |
+| cascodes PC1 to PCC | one row above the signal units, in the same NWell, with three NWell tie rows |
+
+Dummies have every terminal on one net (vss, or vdda in the NWell), so LVS drops them. Each
+row has metal2 tracks below for sources and drains and above for gates, and each net climbs a
+metal3 trunk at the right edge, where every port is labelled.
+
+```
+make layout            # build/layout/fe_core.gds and the LVS schematic
+make layout-extracted  # the extracted netlist that signoff/fe_core.toml simulates
+make layout-png        # doc/fe_core_layout.png
+```
+
+The LVS schematic is build/spice/fe_core.spice without its estimated wire loads (the
+cparasitic instances), because the extraction brings its own. The simulated netlist is
+signoff's extraction with the shorted dummies dropped, because zero-bias npn13G2 dummies with
+self-heating stall the operating point. signoff/fe_core.toml judges DRC, LVS and the mirror-loop
+phase margin with this extraction in benches/loop_drawn.sp, which shares benches/loop.inc with
+the schematic bench.
+
+`signoff run signoff/fe_core.toml` ended SIGNOFF PASS: no DRC violation, LVS matched 132
+devices and 10 ports, 1,966 fF of extracted wiring capacitance, and mirror-loop phase margins of
+64.3, 65.2 and 62.1 deg at tt, slow_cold and fast_hot, against 69.4, 69.6 and 67.8 deg with the
+schematic. The wiring is far above the schematic's estimates: 335 fF on vgn, 149 fF on vgp and
+72 fF on d2, against 10, 10 and 5 fF. Magic's extraction rules in the kit give every gate area
+its poly-to-substrate capacitance, which is most of vgn's (316 fF to vss under N1 and N2).
 
 ## Layout of the sources
 
@@ -86,5 +127,6 @@ front-end temperature sweep at typical and rewrites rtl/husotherm_conversion.svh
 | flow/ | the stock OpenROAD flow for the logic |
 | scripts/ | conversion fit, sweep and report decoding |
 | model/ | the decimator reference and the conversion sweep it fits |
+| layout/ | the Magic script that draws fe_core, its PCell step and the picture script |
 | tests/ | unit tests, Icarus benches and their cases |
 | doc/ | design review and design failures |
