@@ -28,7 +28,7 @@ build/layout/fe_core_lvs.spice: build/spice/fe_core.spice
 # self-heating, stall the operating point, and no shorted device carries current.
 # Rename each npn13G2 to Xq-N so that a bench can set its thermal node. signoff rewrites the
 # node xcore.xN.t of a drawn cell into xcore.xN_t, which does not exist.
-layout-extracted: build/layout/fe_core_extracted.spice
+layout-extracted: netlist build/layout/fe_core_extracted.spice
 
 build/layout/fe_core_extracted.spice: build/layout/fe_core.gds build/layout/fe_core_lvs.spice
 	signoff extract signoff/fe_core.toml -D extracted= --out build/layout/extract fe_core
