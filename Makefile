@@ -17,7 +17,7 @@ all: netlist logic-build
 # Install the Python packages, and stop early if a tool is missing
 deps:
 	@$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
-	@for tool in ngspice xschem iverilog vvp yosys signoff; do \
+	@for tool in ngspice xschem iverilog vvp yosys magic klayout signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
 # Run the unit tests of the project's scripts
