@@ -474,18 +474,48 @@ C {sg13g2_pr/rppd.sym} 780 2880 0 0 {name=RC68 w=1u l=52u model=rppd body=vss sp
 C {lab_pin.sym} 780 2850 0 1 {name=l327 lab=rc67}
 C {lab_pin.sym} 780 2910 0 1 {name=l328 lab=vss}
 T {voltage mirror} -40 3090 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 3160 0 0 {name=N1 l=15u w=100u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {1500 um2 for offset, wide for gm} -20 3205 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 3130 0 1 {name=l329 lab=n1d}
-C {lab_pin.sym} -20 3160 0 0 {name=l330 lab=vgn}
-C {lab_pin.sym} 20 3190 0 1 {name=l331 lab=q1}
-C {lab_pin.sym} 20 3160 0 1 {name=l332 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 3160 0 0 {name=N2 l=15u w=100u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {equal to N1} 240 3205 0 0 0.15 0.15 {}
-C {lab_pin.sym} 280 3130 0 1 {name=l333 lab=n2d}
-C {lab_pin.sym} 240 3160 0 0 {name=l334 lab=vgn}
-C {lab_pin.sym} 280 3190 0 1 {name=l335 lab=rtop}
-C {lab_pin.sym} 280 3160 0 1 {name=l336 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3160 0 0 {name=N1A l=15u w=25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {unit of four, 375 um2; the group of 1500 um2 gives sigma(VT) 0.18 mV} -20 3205 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 3130 0 1 {name=l329a lab=n1d}
+C {lab_pin.sym} -20 3160 0 0 {name=l330a lab=vgn}
+C {lab_pin.sym} 20 3190 0 1 {name=l331a lab=q1}
+C {lab_pin.sym} 20 3160 0 1 {name=l332a lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3100 3160 0 0 {name=N1B l=15u w=25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3120 3130 0 1 {name=l329b lab=n1d}
+C {lab_pin.sym} 3080 3160 0 0 {name=l330b lab=vgn}
+C {lab_pin.sym} 3120 3190 0 1 {name=l331b lab=q1}
+C {lab_pin.sym} 3120 3160 0 1 {name=l332b lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4200 3160 0 0 {name=N1C l=15u w=25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4220 3130 0 1 {name=l329c lab=n1d}
+C {lab_pin.sym} 4180 3160 0 0 {name=l330c lab=vgn}
+C {lab_pin.sym} 4220 3190 0 1 {name=l331c lab=q1}
+C {lab_pin.sym} 4220 3160 0 1 {name=l332c lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5300 3160 0 0 {name=N1D l=15u w=25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5320 3130 0 1 {name=l329d lab=n1d}
+C {lab_pin.sym} 5280 3160 0 0 {name=l330d lab=vgn}
+C {lab_pin.sym} 5320 3190 0 1 {name=l331d lab=q1}
+C {lab_pin.sym} 5320 3160 0 1 {name=l332d lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 3160 0 0 {name=N2A l=15u w=25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {unit of four, as N1} 240 3205 0 0 0.15 0.15 {}
+C {lab_pin.sym} 280 3130 0 1 {name=l333a lab=n2d}
+C {lab_pin.sym} 240 3160 0 0 {name=l334a lab=vgn}
+C {lab_pin.sym} 280 3190 0 1 {name=l335a lab=rtop}
+C {lab_pin.sym} 280 3160 0 1 {name=l336a lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3360 3160 0 0 {name=N2B l=15u w=25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3380 3130 0 1 {name=l333b lab=n2d}
+C {lab_pin.sym} 3340 3160 0 0 {name=l334b lab=vgn}
+C {lab_pin.sym} 3380 3190 0 1 {name=l335b lab=rtop}
+C {lab_pin.sym} 3380 3160 0 1 {name=l336b lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4460 3160 0 0 {name=N2C l=15u w=25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4480 3130 0 1 {name=l333c lab=n2d}
+C {lab_pin.sym} 4440 3160 0 0 {name=l334c lab=vgn}
+C {lab_pin.sym} 4480 3190 0 1 {name=l335c lab=rtop}
+C {lab_pin.sym} 4480 3160 0 1 {name=l336c lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5560 3160 0 0 {name=N2D l=15u w=25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5580 3130 0 1 {name=l333d lab=n2d}
+C {lab_pin.sym} 5540 3160 0 0 {name=l334d lab=vgn}
+C {lab_pin.sym} 5580 3190 0 1 {name=l335d lab=rtop}
+C {lab_pin.sym} 5580 3160 0 1 {name=l336d lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 3160 0 0 {name=NC1 l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {weak inversion, low Vgs} 500 3205 0 0 0.15 0.15 {}
 C {lab_pin.sym} 540 3130 0 1 {name=l337 lab=vgp}
@@ -500,30 +530,50 @@ C {lab_pin.sym} 800 3190 0 1 {name=l343 lab=n2d}
 C {lab_pin.sym} 800 3160 0 1 {name=l344 lab=vss}
 T {signal units, one row} -40 3370 0 0 0.3 0.3 {}
 T {P1 is diode-connected through its cascode} -40 3390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 3440 0 0 {name=P1 l=14u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {35 um2 in strong inversion keeps the vgp pole high} -20 3485 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 3410 0 1 {name=l345 lab=vdda}
-C {lab_pin.sym} -20 3440 0 0 {name=l346 lab=vgp}
-C {lab_pin.sym} 20 3470 0 1 {name=l347 lab=p1d}
-C {lab_pin.sym} 20 3440 0 1 {name=l348 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 3440 0 0 {name=P2 l=14u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {equal to P1} 240 3485 0 0 0.15 0.15 {}
-C {lab_pin.sym} 280 3410 0 1 {name=l349 lab=vdda}
-C {lab_pin.sym} 240 3440 0 0 {name=l350 lab=vgp}
-C {lab_pin.sym} 280 3470 0 1 {name=l351 lab=p2d}
-C {lab_pin.sym} 280 3440 0 1 {name=l352 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 3440 0 0 {name=PDAC l=14u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {equal to P1} 500 3485 0 0 0.15 0.15 {}
-C {lab_pin.sym} 540 3410 0 1 {name=l353 lab=vdda}
-C {lab_pin.sym} 500 3440 0 0 {name=l354 lab=vgp}
-C {lab_pin.sym} 540 3470 0 1 {name=l355 lab=pdd}
-C {lab_pin.sym} 540 3440 0 1 {name=l356 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 3440 0 0 {name=PC l=14u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {equal to P1} 760 3485 0 0 0.15 0.15 {}
-C {lab_pin.sym} 800 3410 0 1 {name=l357 lab=vdda}
-C {lab_pin.sym} 760 3440 0 0 {name=l358 lab=vgp}
-C {lab_pin.sym} 800 3470 0 1 {name=l359 lab=pcd}
-C {lab_pin.sym} 800 3440 0 1 {name=l360 lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3440 0 0 {name=P1A l=14u w=1.25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {unit of two, 17.5 um2; the pair gives sigma(VT) 0.76 mV, 0.35 % of current} -20 3485 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 3410 0 1 {name=l345a lab=vdda}
+C {lab_pin.sym} -20 3440 0 0 {name=l346a lab=vgp}
+C {lab_pin.sym} 20 3470 0 1 {name=l347a lab=p1d}
+C {lab_pin.sym} 20 3440 0 1 {name=l348a lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3100 3440 0 0 {name=P1B l=14u w=1.25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3120 3410 0 1 {name=l345b lab=vdda}
+C {lab_pin.sym} 3080 3440 0 0 {name=l346b lab=vgp}
+C {lab_pin.sym} 3120 3470 0 1 {name=l347b lab=p1d}
+C {lab_pin.sym} 3120 3440 0 1 {name=l348b lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 3440 0 0 {name=P2A l=14u w=1.25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {unit of two, as P1} 240 3485 0 0 0.15 0.15 {}
+C {lab_pin.sym} 280 3410 0 1 {name=l349a lab=vdda}
+C {lab_pin.sym} 240 3440 0 0 {name=l350a lab=vgp}
+C {lab_pin.sym} 280 3470 0 1 {name=l351a lab=p2d}
+C {lab_pin.sym} 280 3440 0 1 {name=l352a lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3360 3440 0 0 {name=P2B l=14u w=1.25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3380 3410 0 1 {name=l349b lab=vdda}
+C {lab_pin.sym} 3340 3440 0 0 {name=l350b lab=vgp}
+C {lab_pin.sym} 3380 3470 0 1 {name=l351b lab=p2d}
+C {lab_pin.sym} 3380 3440 0 1 {name=l352b lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 3440 0 0 {name=PDACA l=14u w=1.25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {unit of two, as P1} 500 3485 0 0 0.15 0.15 {}
+C {lab_pin.sym} 540 3410 0 1 {name=l353a lab=vdda}
+C {lab_pin.sym} 500 3440 0 0 {name=l354a lab=vgp}
+C {lab_pin.sym} 540 3470 0 1 {name=l355a lab=pdd}
+C {lab_pin.sym} 540 3440 0 1 {name=l356a lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3620 3440 0 0 {name=PDACB l=14u w=1.25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3640 3410 0 1 {name=l353b lab=vdda}
+C {lab_pin.sym} 3600 3440 0 0 {name=l354b lab=vgp}
+C {lab_pin.sym} 3640 3470 0 1 {name=l355b lab=pdd}
+C {lab_pin.sym} 3640 3440 0 1 {name=l356b lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 3440 0 0 {name=PCA l=14u w=1.25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {unit of two, as P1} 760 3485 0 0 0.15 0.15 {}
+C {lab_pin.sym} 800 3410 0 1 {name=l357a lab=vdda}
+C {lab_pin.sym} 760 3440 0 0 {name=l358a lab=vgp}
+C {lab_pin.sym} 800 3470 0 1 {name=l359a lab=pcd}
+C {lab_pin.sym} 800 3440 0 1 {name=l360a lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3880 3440 0 0 {name=PCB l=14u w=1.25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3900 3410 0 1 {name=l357b lab=vdda}
+C {lab_pin.sym} 3860 3440 0 0 {name=l358b lab=vgp}
+C {lab_pin.sym} 3900 3470 0 1 {name=l359b lab=pcd}
+C {lab_pin.sym} 3900 3440 0 1 {name=l360b lab=vdda}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 3440 0 0 {name=PC1 l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {weak inversion, little cap on vgp} 1020 3485 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1060 3410 0 1 {name=l361 lab=p1d}
