@@ -108,22 +108,94 @@ corners, and at 110 C the npn13G2 self-heating model returned NaN. The loop benc
 every node from its settled start-up value for the corner, gives every npn thermal node a
 zero-rise guess, and voids the run when the operating point carries no current.
 
-## Open hazard of the self-biased loop
+## Self-biased loop stayed starved after a kick on vgn
 
-The V_REF path is positive feedback at large signal too. In two variants (a larger replica, a
-kick on vbp) the loop fell into a starved low-current state after the one-shot start-up had
-switched off, and took over 100 us to recover. The chosen sizes recover at every corner. A
-start-up that re-arms needs a reference current that flows all the time, against the 10 nA
-running budget of the start-up branch.
+After the one-shot start-up had switched off, a 1 us pull of vgn to vss through 10 kOhm left the
+loop at zero current (10 uV across R_PTAT 100 us later). The same pull on vbp recovered in
+50 us at tt. Three attempts led to the re-armed start-up now in fe_startup.
+
+1. A 21 nA sink on the latch node x, mirrored from a diode stack that flows only while enabled.
+   The vgn kick recovered in 67 us, but after the vbp kick the loop settled at 2 % of its
+   current, where MK's 30 nA still held x above the sink.
+2. A separate detector (one bias unit against a 63 nA sink) that also cleared the filtered
+   V_REF while starved. The first start-up itself then failed in a relaxation cycle.
+3. The sink on x at five times the stack current (105 nA at tt, 5 to 9 % of MK running).
+   Both kicks recover at every corner, in 31 to 98 us (bench recovery). The re-armed start
+   takes longer than the 50 us planned for a recovery, so the project's row is set at the
+   100 us that a start-up with its own settling needs, and the plan's 50 us is not met.
+
+The stack and the sink draw about 0.13 uA at tt while enabled, against the 10 nA planned for
+the start-up branch, because a sink that is smaller than MK in the starved state cannot
+re-arm.
+
+## Repeated request started 7 us slower than a cold start
+
+A front end enabled again 1 us after a report starts with vcm, the thermal nodes and the
+unclamped bias nodes where the report left them. It settled in 52 us at slow_cold against 45 us
+from cold. The one-shot flipped on the replica current while d2 was tied to the unfiltered
+V_REF and the filtered V_REF still lagged (0.94 V against 1.44 V at slow_cold), so the OTA
+pulled vgn down at once and the loop nearly starved before it climbed back. The V_REF filter is
+now bypassed while the start-up runs, so d2, V_REF and the OTA input agree at the flip. Both
+cases settle in 33 to 43 us at every corner (bench startup).
 
 ## Comparator drew 30 uA in power-down after a vdda ramp
 
-With enable low the clock is gated low, so the comparator's latch input stays high and the
-StrongARM sits in its evaluate phase with every input below threshold. After vdda ramps up
-from zero, the simulation leaves its two outputs at a symmetric middle level, and the output
-inverters conduct about 30 uA at fast_hot. From a direct operating point the same bench gives
-7.2 nA. Not fixed yet: the comparator is to be held in reset while enable is low (latch as the
-NOR of ck and en_b), which also keeps it out of any middle state.
+With enable low the clock is gated low, so the comparator's latch input stayed high and the
+StrongARM sat in its evaluate phase with every input below threshold. After vdda ramped up
+from zero, the simulation left its two outputs at a symmetric middle level, and the output
+inverters conducted about 30 uA at fast_hot. From a direct operating point the same bench gave
+7.2 nA. The comparator is now held in reset while enable is low, en_b forces the SR latch and
+bs, and a small latch in the clock generator arms the comparator only after the first high
+clock, so its first evaluation follows a full precharge. The bench gives 81.7 nA at fast_hot,
+47.3 nA at tt and 2.2 nA at slow_cold.
+
+## OTA2 slewed at 0.75 uA
+
+With a two-unit tail and a four-unit output stage, the largest v1 - vcm step (0.4 V) left
+59 mV of residue at tt, and a smaller Miller capacitor made it worse. The first stage slewed
+deep and the output overshot while the gain-stage node recovered. ota_sc now has a one-unit
+tail and a five-unit output stage at the same 0.75 uA, which leaves 8.4 mV at tt and 1.5 mV at
+slow_cold.
+
+## Comparator could not resolve 30 mV with a strong tail
+
+With the 4 um tail, p and q emptied within 1 ns, so the input pair had no time to set the
+decision, and inputs of 20 to 100 mV were decided the same way. A weak tail (0.5 um by 3 um)
+decides 2 mV correctly at every corner with a stiff v1. Kickback on vcm recovers through
+about 400 kOhm and 2.4 pF, so a 2 um tail made 2 of 8 decisions wrong at slow_cold and a 4 um
+tail 2 of 8 at fast_hot. With v1 returned through C1 to a 10 kOhm source, 10 mV is still decided
+wrongly at tt. The modulator's loop shapes such a threshold shift like any other quantizer
+error, and the comparator bench drives v1 stiffly.
+
+## Level shifter outputs conducted through their slow edge
+
+The 4 um by 2 um output inverters of level_up conducted through the slow rise of node_a and
+drew 0.61 uA at tt. At 1 um and 0.5 um they draw 0.17 uA. Narrower pull-downs made it worse,
+because the contention lasted longer. The switching current of the shifters, clock generator,
+comparator and steering drivers fell from 1.14 to 0.68 uA at tt (bench switching).
+
+## Drawn core failed latch-up rules on its first cut
+
+LU.b failed because the right-hand mirror devices were more than 20 um from the only
+substrate tie, and LU.a because the middle of the PMOS cascodes was 20.5 um from both NWell
+ties. Substrate tie rows now run above and below the mirror row, with a third NWell tie row
+between the PMOS rows.
+
+## Extracted core had no operating point
+
+The extracted fe_core kept its zero-bias npn13G2 dummies, and with self-heating the operating
+point failed with 'temperature limiting function received NaN'. The simulated extraction now
+drops every device whose terminals are all on one net, which carries no current. At fast_hot
+each npn13G2 thermal node must also start at zero rise, and signoff rewrites a drawn cell's
+inner node xcore.xN.t into xcore.xN_t, which does not exist, so the extracted npn13G2 instances
+are renamed Xq-N before the bench sets their thermal nodes.
+
+## Wire loads of the schematic were far too small
+
+The extracted core has 335 fF on vgn, 149 fF on vgp and 72 fF on d2, against the 10, 10 and
+5 fF estimated in the schematic. The kit's Magic rules give every gate area its
+poly-to-substrate capacitance, which is most of vgn's (316 fF under N1 and N2). The mirror loop
+keeps 62 to 65 deg with the extracted core.
 
 ## Untrimmed error of +3.4 C at tt and +5.7 C at fast_hot
 
