@@ -14,8 +14,8 @@ renable enable_source en 1k
 renable_b enable_b_source en_b 1k
 
 * Two front ends, one with d2 preset low and one with d2 preset near vdda
-xlow vdda en en_b vbp_low vcm_low vbe_low iptat_low rctat_low frontend_loaded
-xhigh vdda en en_b vbp_high vcm_high vbe_high iptat_high rctat_high frontend_loaded
+xlow vdda en en_b vbp_low vcm_low vbe_low iptat_low ictat_low frontend_loaded
+xhigh vdda en en_b vbp_high vcm_high vbe_high iptat_high ictat_high frontend_loaded
 .ic v(xlow.xfe.d2)=0 v(xhigh.xfe.d2)={vdd}
 
 .control

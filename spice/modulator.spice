@@ -1,13 +1,13 @@
 * Husotherm second-order modulator
 
-.subckt modulator vdda vss en_b ck vbp vcm vbe iptat rctat bs bs_b
+.subckt modulator vdda vss en_b ck vbp vcm iptat ictat bs bs_b
 
 * first integrator, active RC
-xota1 vdda vss vbp vbe sum v1 ota_miller
+xota1 vdda vss vbp vcm sum v1 ota_miller
 * C1 2.5 pF keeps the first-integrator swing near 0.4 V at 1.2 uA full scale
 xc1 sum v1 cap_cmim w=40u l=40u
-xsteer vdda vss bs bs_b en_b iptat rctat sum dump v1 dac_steer
-xdump vdda vss vbp vbe dump dump dumper
+xsteer vdda vss bs bs_b en_b iptat ictat sum dump v1 dac_steer
+xdump vdda vss vbp vcm dump dump dumper
 
 * second integrator, switched capacitor
 xint2 vdda vss ph1 ph1_b ph2 ph2_b en_b v1 vcm int2_n v2 sc_int2

@@ -73,12 +73,12 @@ C {lab_pin.sym} 880 -150 0 0 {name=l38 lab=sb}
 C {lab_pin.sym} 920 -120 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 920 -150 0 1 {name=l40 lab=vss}
 T {sink reference} 940 -110 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -150 0 0 {name=M11 l=8u w=2u ng=1 m=5 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -150 0 0 {name=M11 l=8u w=2u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -180 0 1 {name=l41 lab=out}
 C {lab_pin.sym} 1180 -150 0 0 {name=l42 lab=sb}
 C {lab_pin.sym} 1220 -120 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1220 -150 0 1 {name=l44 lab=vss}
-T {five units, 1.25 I_PTAT} 1240 -110 0 0 0.15 0.15 {}
+T {eight units, 1.0 uA, above I_PTAT at fast_hot} 1240 -110 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 -150 0 0 {name=C1 model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -180 0 0 {name=l45 lab=x}
 C {lab_pin.sym} 1500 -120 0 0 {name=l46 lab=out}

@@ -1,0 +1,247 @@
+CTAT source loop phase margin, follower's drain on sum and on dump
+
+* Supplies and enable, held running
+vvdda vdda 0 {vdd}
+ven en 0 {vdd}
+venb en_b 0 0
+
+* Front-end cells, with the CTAT loop broken at the amplifier's sense input
+* The follower's source (rctat, the top of R_CTAT) drives the probe, and the amplifier's
+* minus input (sense) is its load, so the loop through amplifier and follower is opened once.
+xcore vdda 0 vgn vgp vcn vcp d2 vbe iptat rctat fe_core
+xbias vdda 0 vgn vbp vcn vcp vref vref_filtered vcm fe_bias
+xota vdda 0 en_b vbp vref_filtered d2 vgn fe_ota
+xstart vdda 0 en en_b vbp vgp vgn d2 vref vref_filtered fe_startup
+xctat vdda 0 en_b vbp vbe sense rctat ictat_source ctat_source
+
+* Tian probe, voltage in series and current into the follower's side
+vinject rctat sense dc 0 ac 0
+iinject 0 rctat dc 0 ac 0
+
+* Meter on the follower's drain
+vmeter ictat ictat_source dc 0
+
+* Modulator around both current outputs: steering, OTA1 with C1, dumper
+* The inductor closes OTA1's DC loop and leaves C1 alone in the loop at every probed
+* frequency, since C1 by itself leaves the operating point undefined.
+xsteer vdda 0 bs bs_b en_b iptat ictat sum dump v1 dac_steer
+xota1 vdda 0 vbp vcm sum v1 ota_miller
+xc1 sum v1 cap_cmim w=40u l=40u m=1
+lfb v1 sum 1e12
+xdump vdda 0 vbp vcm dump dump dumper
+xccm vcm 0 cap_cmim w=40u l=40u m=1
+
+* Bias units of the rest of the modulator
+xbias_users bias_sink vbp vdda vdda sg13_hv_pmos w=2u l=8u ng=1 m=16
+xbias_sink bias_sink bias_sink 0 0 sg13_hv_nmos w=2u l=8u ng=1 m=16
+
+* Bit level through the latch's output resistance, bit 1 first
+vbit bit_source 0 dc {vdd}
+vbit_b bit_b_source 0 dc 0
+rbit bit_source bs 2k
+rbit_b bit_b_source bs_b 2k
+
+* Start from the running state at each corner
+* Guess every node from its settled value for the corner, picked by the supply. A guess from
+* another corner can land the operating point in the zero-current state. Each npn13G2
+* thermal node starts at zero rise, or its self-heating model can return NaN at 110 C.
+.param cold = {vdd < 3.1}
+.param hot = {vdd > 3.5}
+.nodeset v(vgn)={cold ? 1.503 : hot ? 1.039 : 1.327}
++ v(d2)={cold ? 1.370 : hot ? 0.956 : 1.221}
++ v(vref)={cold ? 1.371 : hot ? 0.957 : 1.223}
++ v(vref_filtered)={cold ? 1.371 : hot ? 0.957 : 1.223}
++ v(vgp)={cold ? 1.839 : hot ? 2.501 : 2.184}
++ v(vcn)={cold ? 1.778 : hot ? 1.443 : 1.644}
++ v(vcp)={cold ? 1.601 : hot ? 2.089 : 1.887}
++ v(xcore.q1)={cold ? 0.685 : hot ? 0.478 : 0.611}
++ v(xcore.rtop)={cold ? 0.685 : hot ? 0.478 : 0.611}
++ v(xcore.q8)={cold ? 0.639 : hot ? 0.407 : 0.556}
++ v(xcore.n1d)={cold ? 0.887 : hot ? 0.767 : 0.842}
++ v(xcore.n2d)={cold ? 0.886 : hot ? 0.761 : 0.839}
++ v(xcore.p1d)={cold ? 2.513 : hot ? 2.873 : 2.739}
++ v(xcore.p2d)={cold ? 2.512 : hot ? 2.872 : 2.738}
++ v(xbias.qb)={cold ? 0.686 : hot ? 0.479 : 0.611}
++ v(xbias.qr)={cold ? 0.686 : hot ? 0.479 : 0.611}
++ v(xbias.qm)={cold ? 0.686 : hot ? 0.479 : 0.611}
++ v(xbias.qcn)={cold ? 0.686 : hot ? 0.479 : 0.611}
++ v(xbias.vbn)={cold ? 0.722 : hot ? 0.561 : 0.655}
++ v(xota.tail)={cold ? 2.349 : hot ? 2.030 : 2.254}
++ v(xota.na)={cold ? 0.774 : hot ? 0.642 : 0.717}
++ v(vbp)={cold ? 2.071 : hot ? 2.882 : 2.467}
++ v(vcm)={cold ? 1.371 : hot ? 0.957 : 1.223}
++ v(vbe)={cold ? 0.670 : hot ? 0.455 : 0.593}
++ v(rctat)={cold ? 0.670 : hot ? 0.455 : 0.593}
++ v(sense)={cold ? 0.670 : hot ? 0.455 : 0.593}
++ v(iptat)={cold ? 1.373 : hot ? 0.959 : 1.224}
++ v(ictat)={cold ? 1.369 : hot ? 0.956 : 1.221}
++ v(sum)={cold ? 1.371 : hot ? 0.957 : 1.222}
++ v(dump)={cold ? 1.371 : hot ? 0.957 : 1.222}
++ v(xctat.tail)={cold ? 1.455 : hot ? 1.014 : 1.287}
++ v(xctat.dn)={cold ? 0.749 : hot ? 0.602 : 0.686}
++ v(xctat.x)={cold ? 0.755 : hot ? 0.609 : 0.693}
++ v(xctat.z)={cold ? 0.755 : hot ? 0.609 : 0.693}
++ v(xctat.y)={cold ? 1.532 : hot ? 1.038 : 1.348}
++ v(xota1.tail)={cold ? 2.130 : hot ? 1.481 : 1.886}
++ v(xota1.dn)={cold ? 0.726 : hot ? 0.568 : 0.660}
++ v(xota1.x)={cold ? 0.652 : hot ? 0.496 : 0.590}
++ v(xota1.z)={cold ? 0.652 : hot ? 0.496 : 0.590}
++ v(xdump.tail)={cold ? 2.100 : hot ? 1.434 : 1.850}
++ v(xdump.dn)={cold ? 0.686 : hot ? 0.508 : 0.614}
++ v(xdump.x)={cold ? 0.609 : hot ? 0.391 : 0.523}
++ v(xdump.y)={cold ? 2.343 : hot ? 1.650 : 2.082}
++ v(xdump.sb)={cold ? 0.723 : hot ? 0.561 : 0.655}
++ v(v1)={cold ? 1.371 : hot ? 0.957 : 1.222}
++ v(ictat_source)={cold ? 1.369 : hot ? 0.956 : 1.221}
++ v(xstart.x)={vdd} v(xstart.xb)=0
++ v(xcore.xq1a.t)=0 v(xcore.xq1b.t)=0 v(xcore.xq1c.t)=0 v(xcore.xq1d.t)=0 v(xcore.xq8_1.t)=0
++ v(xcore.xq8_2.t)=0 v(xcore.xq8_3.t)=0 v(xcore.xq8_4.t)=0 v(xcore.xq8_5.t)=0
++ v(xcore.xq8_6.t)=0 v(xcore.xq8_7.t)=0 v(xcore.xq8_8.t)=0 v(xcore.xq8_9.t)=0
++ v(xcore.xq8_10.t)=0 v(xcore.xq8_11.t)=0 v(xcore.xq8_12.t)=0 v(xcore.xq8_13.t)=0
++ v(xcore.xq8_14.t)=0 v(xcore.xq8_15.t)=0 v(xcore.xq8_16.t)=0 v(xcore.xq8_17.t)=0
++ v(xcore.xq8_18.t)=0 v(xcore.xq8_19.t)=0 v(xcore.xq8_20.t)=0 v(xcore.xq8_21.t)=0
++ v(xcore.xq8_22.t)=0 v(xcore.xq8_23.t)=0 v(xcore.xq8_24.t)=0 v(xcore.xq8_25.t)=0
++ v(xcore.xq8_26.t)=0 v(xcore.xq8_27.t)=0 v(xcore.xq8_28.t)=0 v(xcore.xq8_29.t)=0
++ v(xcore.xq8_30.t)=0 v(xcore.xq8_31.t)=0 v(xcore.xq8_32.t)=0 v(xcore.xqc1.t)=0
++ v(xcore.xqc2.t)=0 v(xcore.xqc3.t)=0 v(xcore.xqc4.t)=0 v(xcore.xqc5.t)=0 v(xcore.xqc6.t)=0
++ v(xcore.xqc7.t)=0 v(xcore.xqc8.t)=0 v(xbias.xqba.t)=0 v(xbias.xqbb.t)=0 v(xbias.xqr1.t)=0
++ v(xbias.xqr2.t)=0 v(xbias.xqm1.t)=0 v(xbias.xqm2.t)=0 v(xbias.xqcn.t)=0
+
+.control
+set num_threads=1
+save v(rctat) vinject#branch v(vbe) v(sense) v(ictat) v(vcm) v(xctat.y) v(vdda)
++ v(xcore.rtop) v(xcore.q8) vmeter#branch
+
+* Follower's drain on sum
+op
+let ptat_op = op1.v(xcore.rtop) - op1.v(xcore.q8)
+let ictat_op = op1.vmeter#branch
+let offset_op = (op1.v(vbe) - op1.v(rctat))*1e3
+let vds_op = op1.v(ictat) - op1.v(rctat)
+let ictat_ua = ictat_op*1e6
+let vbe_op = op1.v(vbe)
+let rctat_op = op1.v(rctat)
+let gate_op = op1.v(xctat.y)
+let vcm_op = op1.v(vcm)
+echo "drain on sum: across R_PTAT $&ptat_op V, vbe $&vbe_op V, rctat $&rctat_op V, gate $&gate_op V, vcm $&vcm_op V"
+echo "vbe_v = $&vbe_op"
+echo "rctat_v = $&rctat_op"
+echo "ictat_ua = $&ictat_ua"
+echo "offset_mv = $&offset_op"
+echo "follower_vds_v = $&vds_op"
+
+* Refuse a zero-current operating point, whose loop gain means nothing
+let live = 1
+if ptat_op < 0.02
+  let live = 0
+end
+if ictat_op < 0.2e-6
+  let live = 0
+end
+if live = 0
+  echo "Error: the front end or the CTAT source sits in its zero-current state"
+end
+
+* Inject voltage, then current
+alter vinject acmag=1
+alter iinject acmag=0
+ac dec 20 1 100meg
+alter vinject acmag=0
+alter iinject acmag=1
+ac dec 20 1 100meg
+
+* Combine both runs into the loop gain (Tian)
+let vv = ac1.v(rctat)
+let iv = ac1.vinject#branch
+let vi = ac2.v(rctat)
+let ii = ac2.vinject#branch
+let loopgain = -1/(1 - 1/(2*(iv*vi - vv*ii) + vv + ii))
+let gain_db = db(loopgain)
+let phase_deg = 180/pi*cph(loopgain)
+let start_deg = phase_deg[0]
+let dc_gain = gain_db[0]
+meas ac ugf when gain_db=0 fall=1
+meas ac phase_at_ugf find phase_deg at=ugf
+let pm = 180 + phase_at_ugf
+if abs(start_deg) > 90
+  echo "loop gain starts at $&start_deg deg, which is not negative feedback"
+  let pm = 0
+end
+if op1.live = 0
+  let pm = 0
+end
+let ugf_k = ugf/1000
+echo "pm_deg = $&pm"
+echo "ugf_khz = $&ugf_k"
+echo "loop_gain_db = $&dc_gain"
+
+* Move the bit to 0 at the same supply
+let supply = op1.v(vdda)
+alter vbit dc=0
+alter vbit_b dc=$&supply
+
+* Follower's drain on dump
+op
+let ptat_op = op2.v(xcore.rtop) - op2.v(xcore.q8)
+let ictat_op = op2.vmeter#branch
+let offset_op = (op2.v(vbe) - op2.v(rctat))*1e3
+let vds_op = op2.v(ictat) - op2.v(rctat)
+let ictat_ua = ictat_op*1e6
+let vbe_op = op2.v(vbe)
+let rctat_op = op2.v(rctat)
+let gate_op = op2.v(xctat.y)
+let vcm_op = op2.v(vcm)
+echo "drain on dump: across R_PTAT $&ptat_op V, vbe $&vbe_op V, rctat $&rctat_op V, gate $&gate_op V, vcm $&vcm_op V"
+echo "vbe_v = $&vbe_op"
+echo "rctat_v = $&rctat_op"
+echo "ictat_ua = $&ictat_ua"
+echo "offset_mv = $&offset_op"
+echo "follower_vds_v = $&vds_op"
+
+* Refuse a zero-current operating point, whose loop gain means nothing
+let live = 1
+if ptat_op < 0.02
+  let live = 0
+end
+if ictat_op < 0.2e-6
+  let live = 0
+end
+if live = 0
+  echo "Error: the front end or the CTAT source sits in its zero-current state"
+end
+
+* Inject voltage, then current
+alter vinject acmag=1
+alter iinject acmag=0
+ac dec 20 1 100meg
+alter vinject acmag=0
+alter iinject acmag=1
+ac dec 20 1 100meg
+
+* Combine both runs into the loop gain (Tian)
+let vv = ac3.v(rctat)
+let iv = ac3.vinject#branch
+let vi = ac4.v(rctat)
+let ii = ac4.vinject#branch
+let loopgain = -1/(1 - 1/(2*(iv*vi - vv*ii) + vv + ii))
+let gain_db = db(loopgain)
+let phase_deg = 180/pi*cph(loopgain)
+let start_deg = phase_deg[0]
+let dc_gain = gain_db[0]
+meas ac ugf when gain_db=0 fall=1
+meas ac phase_at_ugf find phase_deg at=ugf
+let pm = 180 + phase_at_ugf
+if abs(start_deg) > 90
+  echo "loop gain starts at $&start_deg deg, which is not negative feedback"
+  let pm = 0
+end
+if op2.live = 0
+  let pm = 0
+end
+let ugf_k = ugf/1000
+echo "pm_deg = $&pm"
+echo "ugf_khz = $&ugf_k"
+echo "loop_gain_db = $&dc_gain"
+rusage totiter accept time
+.endc
+.end
