@@ -7,12 +7,15 @@ xpb vbp vbp vdda vdda sg13_hv_pmos w=2u l=8u ng=1 m=1
 bunit vbp 0 i=0.125u*(temper+273.15)/300.15
 
 * References through their source impedance
-* Give vbe the temperature slope of the kit's npn13G2.
+* Give vbe and vcm the temperature slopes of the kit's npn13G2.
 bvbe vbe_src 0 v=0.65-1.5m*(temper-27)
 rvbe vbe_src vbe 50k
+bvcm vcm_src 0 v=1.30-2.9m*(temper-27)
+rvcm vcm_src vcm 400k
+xccm vcm 0 cap_cmim w=57.7u l=57.7u m=1
 
 * Summing node held by OTA1
-rsum vbe_src sum 1k
+rsum vcm_src sum 1k
 
 * Cascode gate for the I_PTAT stand-in
 bcas cas 0 v=v(vdda)-1.2
@@ -21,10 +24,11 @@ bcas cas 0 v=v(vdda)-1.2
 von on 0 {vdd}
 voff off 0 0
 
-* Sourcing I_CTAT into R_CTAT
+* Sourcing I_CTAT, bit 0
 vcells vdda vddas 0
-xdus vddas 0 vbp vbe inns dumps dumper
+xdus vddas 0 vbp vcm inns dumps dumper
 vinjs inns dumps dc 0 ac 1
+xctats vdda 0 off vbp vbe rts rts ics ctat_source
 xrsa rts ns1 0 rppd w=1u l=440u m=1 b=0
 xrsb ns1 ns2 0 rppd w=1u l=440u m=1 b=0
 xrsc ns2 ns3 0 rppd w=1u l=440u m=1 b=0
@@ -35,16 +39,17 @@ xrsg ns6 ns7 0 rppd w=1u l=440u m=1 b=0
 xrsh ns7 0 0 rppd w=1u l=440u m=1 b=0
 xpps pcs vbp vdda vdda sg13_hv_pmos w=2u l=8u ng=1 m=4
 xpcs ips cas pcs vdda sg13_hv_pmos w=2u l=2u ng=1 m=1
-xsas ips on sum 0 sg13_hv_nmos w=2u l=0.45u ng=1 m=1
-xsbs ips off dumps 0 sg13_hv_nmos w=2u l=0.45u ng=1 m=1
-xscs rts off sum 0 sg13_hv_nmos w=2u l=0.45u ng=1 m=1
-xsds rts on dumps 0 sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+xsas ips on sum 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+xsbs ips off dumps 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+xscs ics off sum 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+xsds ics on dumps 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 xcds dumps 0 cparasitic C=5f
 
-* Sinking I_PTAT
+* Sinking I_PTAT, bit 1
 vcellk vdda vddak 0
-xduk vddak 0 vbp vbe innk dumpk dumper
+xduk vddak 0 vbp vcm innk dumpk dumper
 vinjk innk dumpk dc 0 ac 1
+xctatk vdda 0 off vbp vbe rtk rtk ick ctat_source
 xrka rtk nk1 0 rppd w=1u l=440u m=1 b=0
 xrkb nk1 nk2 0 rppd w=1u l=440u m=1 b=0
 xrkc nk2 nk3 0 rppd w=1u l=440u m=1 b=0
@@ -55,27 +60,27 @@ xrkg nk6 nk7 0 rppd w=1u l=440u m=1 b=0
 xrkh nk7 0 0 rppd w=1u l=440u m=1 b=0
 xppk pck vbp vdda vdda sg13_hv_pmos w=2u l=8u ng=1 m=4
 xpck ipk cas pck vdda sg13_hv_pmos w=2u l=2u ng=1 m=1
-xsak ipk off sum 0 sg13_hv_nmos w=2u l=0.45u ng=1 m=1
-xsbk ipk on dumpk 0 sg13_hv_nmos w=2u l=0.45u ng=1 m=1
-xsck rtk on sum 0 sg13_hv_nmos w=2u l=0.45u ng=1 m=1
-xsdk rtk off dumpk 0 sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+xsak ipk off sum 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+xsbk ipk on dumpk 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+xsck ick on sum 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+xsdk ick off dumpk 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 xcdk dumpk 0 cparasitic C=5f
 
 .control
 set num_threads=1
-save v(dumps) v(inns) v(dumpk) v(innk) v(vbe) i(vcells) i(vcellk)
+save v(dumps) v(inns) v(dumpk) v(innk) v(vcm) i(vcells) i(vcellk)
 op
 
 * DC error of the dump node
-let errs = (v(dumps)-v(vbe))*1e3
-let errk = (v(dumpk)-v(vbe))*1e3
+let errs = (v(dumps)-v(vcm))*1e3
+let errk = (v(dumpk)-v(vcm))*1e3
 echo "error_source_mv = $&errs"
 echo "error_sink_mv = $&errk"
 
 * Loop gain of each load case
-* Take the loop gain across the differential input, because vbe moves slightly with the loop.
+* Take the loop gain across the differential input, because vcm moves slightly with the loop.
 ac dec 40 10 100meg
-let loops = -(v(vbe)-v(dumps))/(v(vbe)-v(inns))
+let loops = -(v(vcm)-v(dumps))/(v(vcm)-v(inns))
 let mags = db(loops)
 let phases = cph(loops)*180/pi
 meas ac ugfs when mags=0 fall=last
@@ -89,7 +94,7 @@ end
 let khzs = ugfs/1e3
 echo "pm_deg = $&pms"
 echo "ugf_khz = $&khzs"
-let loopk = -(v(vbe)-v(dumpk))/(v(vbe)-v(innk))
+let loopk = -(v(vcm)-v(dumpk))/(v(vcm)-v(innk))
 let magk = db(loopk)
 let phasek = cph(loopk)*180/pi
 meas ac ugfk when magk=0 fall=last

@@ -14,20 +14,23 @@ xcore vdda 0 vgn vgp vcn vcp d2 vbe iptat rctat fe_core
 xbias vdda 0 vgn vbp vcn vcp vref vref_filtered vcm fe_bias
 xota vdda 0 en_b vbp vref_filtered d2 vgn_ota fe_ota
 xstart vdda 0 en en_b vbp vgp vgn d2 vref vref_filtered fe_startup
+xctat vdda 0 en_b vbp vbe rctat rctat ictat ctat_source
 
 * Tian probe, voltage in series and current into the amplifier side
 vinject vgn_ota vgn dc 0 ac 0
 iinject 0 vgn_ota dc 0 ac 0
 
-* Modulator stand-in with 32 bias units on vbp, vcm decoupling, and iptat and rctat near vbe
+* Modulator stand-in with 32 bias units on vbp, vcm decoupling, and iptat and ictat near vcm
 xbias_users bias_sink vbp vdda vdda sg13_hv_pmos w=2u l=8u ng=1 m=32
 xbias_sink bias_sink bias_sink 0 0 sg13_hv_nmos w=2u l=8u ng=1 m=32
 xcm vcm 0 cap_cmim w=36u l=36u m=1
-xsum iptat iptat 0 0 npn13G2 Nx=8
+xsum_top iptat iptat sum_mid 0 npn13G2 Nx=4
+xsum_bottom sum_mid sum_mid 0 0 npn13G2 Nx=4
 xdump_bias dump_gate vbp vdda vdda sg13_hv_pmos w=2u l=8u ng=1 m=5
 xdump_diode dump_gate dump_gate dump_ref 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
-xdump_ref dump_ref dump_ref 0 0 npn13G2 Nx=8
-xdump vdda dump_gate rctat 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
+xdump_top dump_ref dump_ref dump_mid 0 npn13G2 Nx=4
+xdump_bottom dump_mid dump_mid 0 0 npn13G2 Nx=4
+xdump vdda dump_gate ictat 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
 
 * Start from the running state at each corner
 * Guess every node from its settled start-up value, picked by the corner's supply. A guess
@@ -59,10 +62,18 @@ xdump vdda dump_gate rctat 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
 + v(vbp)={cold ? 2.071 : hot ? 2.882 : 2.467}
 + v(vcm)={cold ? 1.371 : hot ? 0.957 : 1.223}
 + v(vbe)={cold ? 0.670 : hot ? 0.455 : 0.593}
-+ v(iptat)={cold ? 0.670 : hot ? 0.455 : 0.593}
-+ v(rctat)={cold ? 0.665 : hot ? 0.501 : 0.604}
-+ v(dump_ref)={cold ? 0.675 : hot ? 0.463 : 0.599}
-+ v(dump_gate)={cold ? 1.602 : hot ? 1.199 : 1.447}
++ v(iptat)={cold ? 1.373 : hot ? 0.959 : 1.224}
++ v(ictat)={cold ? 1.369 : hot ? 0.956 : 1.221}
++ v(sum_mid)={cold ? 0.686 : hot ? 0.479 : 0.612}
++ v(dump_mid)={cold ? 0.686 : hot ? 0.479 : 0.612}
++ v(rctat)={cold ? 0.670 : hot ? 0.455 : 0.593}
++ v(xctat.tail)={cold ? 1.455 : hot ? 1.014 : 1.287}
++ v(xctat.dn)={cold ? 0.749 : hot ? 0.602 : 0.686}
++ v(xctat.x)={cold ? 0.755 : hot ? 0.609 : 0.693}
++ v(xctat.z)={cold ? 0.755 : hot ? 0.609 : 0.693}
++ v(xctat.y)={cold ? 1.532 : hot ? 1.038 : 1.348}
++ v(dump_ref)={cold ? 1.371 : hot ? 0.957 : 1.223}
++ v(dump_gate)={cold ? 2.30 : hot ? 1.70 : 2.07}
 + v(bias_sink)={cold ? 0.722 : hot ? 0.561 : 0.655}
 + v(vgn_ota)={cold ? 1.503 : hot ? 1.039 : 1.327}
 + v(xstart.x)={vdd} v(xstart.xb)=0
@@ -77,8 +88,8 @@ xdump vdda dump_gate rctat 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
 + v(xcore.xq8_30.t)=0 v(xcore.xq8_31.t)=0 v(xcore.xq8_32.t)=0 v(xcore.xqc1.t)=0
 + v(xcore.xqc2.t)=0 v(xcore.xqc3.t)=0 v(xcore.xqc4.t)=0 v(xcore.xqc5.t)=0 v(xcore.xqc6.t)=0
 + v(xcore.xqc7.t)=0 v(xcore.xqc8.t)=0 v(xbias.xqba.t)=0 v(xbias.xqbb.t)=0 v(xbias.xqr1.t)=0
-+ v(xbias.xqr2.t)=0 v(xbias.xqm1.t)=0 v(xbias.xqm2.t)=0 v(xbias.xqcn.t)=0 v(xsum.t)=0
-+ v(xdump_ref.t)=0
++ v(xbias.xqr2.t)=0 v(xbias.xqm1.t)=0 v(xbias.xqm2.t)=0 v(xbias.xqcn.t)=0 v(xsum_top.t)=0
++ v(xsum_bottom.t)=0 v(xdump_top.t)=0 v(xdump_bottom.t)=0
 
 .control
 set num_threads=1

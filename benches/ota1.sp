@@ -13,7 +13,7 @@ rvbe vbe_src vbe 50k
 bvcm vcm_src 0 v=1.30-2.9m*(temper-27)
 rvcm vcm_src vcm 400k
 xccm vcm 0 cap_cmim w=57.7u l=57.7u m=1
-rdump vbe_src dump 1k
+rdump vcm_src dump 1k
 
 * Cascode gate for the I_PTAT stand-in
 bcas cas 0 v=v(vdda)-1.2
@@ -22,15 +22,15 @@ bcas cas 0 v=v(vdda)-1.2
 von on 0 {vdd}
 voff off 0 0
 
-* Bit 1 with R_CTAT on sum
-* Close the DC loop through a large inductor that also sets v1 to vcm, since C1 alone
-* leaves the operating point undefined.
+* Bit 1 with I_CTAT on sum
+* Close the DC loop through a large inductor, since C1 alone leaves the operating point
+* undefined.
 vcell1 vdda vdda1 0
-xota1 vdda1 0 vbp vbe inn1 v1a ota_miller
+xota1 vdda1 0 vbp vcm inn1 v1a ota_miller
 vinj1 inn1 sum1 dc 0 ac 1
 xci1 sum1 v1a cap_cmim w=40.8u l=40.8u m=1
-lfb1 v1a lv1 1e12
-blev1 lv1 sum1 v=v(vcm)-v(vbe)
+lfb1 v1a sum1 1e12
+xctat1 vdda 0 off vbp vbe rt1 rt1 ic1 ctat_source
 xr1a rt1 n1a 0 rppd w=1u l=440u m=1 b=0
 xr1b n1a n1b 0 rppd w=1u l=440u m=1 b=0
 xr1c n1b n1c 0 rppd w=1u l=440u m=1 b=0
@@ -41,10 +41,10 @@ xr1g n1f n1g 0 rppd w=1u l=440u m=1 b=0
 xr1h n1g 0 0 rppd w=1u l=440u m=1 b=0
 xpp1 pc1 vbp vdda vdda sg13_hv_pmos w=2u l=8u ng=1 m=4
 xpc1 ip1 cas pc1 vdda sg13_hv_pmos w=2u l=2u ng=1 m=1
-xsa1 ip1 off sum1 0 sg13_hv_nmos w=2u l=0.45u ng=1 m=1
-xsb1 ip1 on dump 0 sg13_hv_nmos w=2u l=0.45u ng=1 m=1
-xsc1 rt1 on sum1 0 sg13_hv_nmos w=2u l=0.45u ng=1 m=1
-xsd1 rt1 off dump 0 sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+xsa1 ip1 off sum1 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+xsb1 ip1 on dump 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+xsc1 ic1 on sum1 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+xsd1 ic1 off dump 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 xcsum1 sum1 0 cparasitic C=5f
 xsc_1 vdda 0 on off off on on v1a vcm i2n1 v2a sc_int2
 xo2_1 vdda 0 vbp vcm i2n1 v2a ota_miller
@@ -52,11 +52,11 @@ xcmp1 0 v1a 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
 
 * Bit 0 with I_PTAT on sum
 vcell0 vdda vdda0 0
-xota0 vdda0 0 vbp vbe inn0 v1b ota_miller
+xota0 vdda0 0 vbp vcm inn0 v1b ota_miller
 vinj0 inn0 sum0 dc 0 ac 1
 xci0 sum0 v1b cap_cmim w=40.8u l=40.8u m=1
-lfb0 v1b lv0 1e12
-blev0 lv0 sum0 v=v(vcm)-v(vbe)
+lfb0 v1b sum0 1e12
+xctat0 vdda 0 off vbp vbe rt0 rt0 ic0 ctat_source
 xr0a rt0 n0a 0 rppd w=1u l=440u m=1 b=0
 xr0b n0a n0b 0 rppd w=1u l=440u m=1 b=0
 xr0c n0b n0c 0 rppd w=1u l=440u m=1 b=0
@@ -67,10 +67,10 @@ xr0g n0f n0g 0 rppd w=1u l=440u m=1 b=0
 xr0h n0g 0 0 rppd w=1u l=440u m=1 b=0
 xpp0 pc0 vbp vdda vdda sg13_hv_pmos w=2u l=8u ng=1 m=4
 xpc0 ip0 cas pc0 vdda sg13_hv_pmos w=2u l=2u ng=1 m=1
-xsa0 ip0 on sum0 0 sg13_hv_nmos w=2u l=0.45u ng=1 m=1
-xsb0 ip0 off dump 0 sg13_hv_nmos w=2u l=0.45u ng=1 m=1
-xsc0 rt0 off sum0 0 sg13_hv_nmos w=2u l=0.45u ng=1 m=1
-xsd0 rt0 on dump 0 sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+xsa0 ip0 on sum0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+xsb0 ip0 off dump 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+xsc0 ic0 off sum0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+xsd0 ic0 on dump 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 xcsum0 sum0 0 cparasitic C=5f
 xsc_0 vdda 0 on off off on on v1b vcm i2n0 v2b sc_int2
 xo2_0 vdda 0 vbp vcm i2n0 v2b ota_miller
@@ -78,12 +78,12 @@ xcmp0 0 v1b 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
 
 .control
 set num_threads=1
-save v(sum1) v(inn1) v(sum0) v(inn0) v(vbe) i(vcell1)
+save v(sum1) v(inn1) v(sum0) v(inn0) v(vcm) i(vcell1)
 
 * Loop gain of each bit state
-* Take the loop gain across the differential input, because vbe moves slightly with the loop.
+* Take the loop gain across the differential input, because vcm moves slightly with the loop.
 ac dec 40 10 100meg
-let loop1 = -(v(vbe)-v(sum1))/(v(vbe)-v(inn1))
+let loop1 = -(v(vcm)-v(sum1))/(v(vcm)-v(inn1))
 let mag1 = db(loop1)
 let phase1 = cph(loop1)*180/pi
 meas ac ugf1 when mag1=0 fall=last
@@ -97,7 +97,7 @@ end
 let khz1 = ugf1/1e3
 echo "pm_deg = $&pm1"
 echo "ugf_khz = $&khz1"
-let loop0 = -(v(vbe)-v(sum0))/(v(vbe)-v(inn0))
+let loop0 = -(v(vcm)-v(sum0))/(v(vcm)-v(inn0))
 let mag0 = db(loop0)
 let phase0 = cph(loop0)*180/pi
 meas ac ugf0 when mag0=0 fall=last

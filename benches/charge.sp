@@ -1,0 +1,163 @@
+Charge per bit at the summing node
+
+.include $ROOT/spice/frontend.spice
+
+* Supply, front end held running
+vvdda vdda 0 {vdd}
+ven en 0 {vdd}
+venb en_b 0 0
+xfe vdda 0 en en_b vbp vcm vbe iptat_fe ictat_fe frontend
+
+* Meters on both current outputs, read for the DC currents
+vmeter_ptat iptat_fe iptat dc 0
+vmeter_ctat ictat ictat_fe dc 0
+
+* First integrator, steering and dumper as in the modulator
+* Meter the summing node between dac_steer and the node that OTA1 holds.
+xsteer vdda 0 bs bs_b reset iptat ictat sum_steer dump v1 dac_steer
+vmeter_sum sum_steer sum dc 0
+xota1 vdda 0 vbp vcm sum v1 ota_miller
+xc1 sum v1 cap_cmim w=40u l=40u m=1
+xdump vdda 0 vbp vcm dump dump dumper
+xccm vcm 0 cap_cmim w=40u l=40u m=1
+
+* Bias units of the rest of the modulator
+xbias_users bias_sink vbp vdda vdda sg13_hv_pmos w=2u l=8u ng=1 m=16
+xbias_sink bias_sink bias_sink 0 0 sg13_hv_nmos w=2u l=8u ng=1 m=16
+
+* Integrator reset, released at 5.9 us
+vreset reset_source 0 pwl(0 {vdd} 5.9u {vdd} 5.902u 0)
+rreset reset_source reset 1k
+
+* Bits 0 0 1 0 1 0 1 0 from 5 us, 1 us each, through the latch's output resistance
+* Every 1 sits between two 0s and the 0s at 8 and 10 us sit between two 1s.
+vbit bit_source 0 pwl(0 0 7u 0 7.002u {vdd} 8u {vdd} 8.002u 0 9u 0 9.002u {vdd} 10u {vdd}
++ 10.002u 0 11u 0 11.002u {vdd} 12u {vdd} 12.002u 0)
+vbit_b bit_b_source 0 pwl(0 {vdd} 7u {vdd} 7.002u 0 8u 0 8.002u {vdd} 9u {vdd} 9.002u 0 10u 0
++ 10.002u {vdd} 11u {vdd} 11.002u 0 12u 0 12.002u {vdd})
+rbit bit_source bs 2k
+rbit_b bit_b_source bs_b 2k
+
+* Start from the running state at each corner
+* Guess every node from its settled value for the corner, picked by the supply. Each npn13G2
+* thermal node starts at zero rise, or its self-heating model can return NaN at 110 C.
+.param cold = {vdd < 3.1}
+.param hot = {vdd > 3.5}
+.nodeset v(xfe.vgn)={cold ? 1.503 : hot ? 1.039 : 1.327}
++ v(xfe.d2)={cold ? 1.370 : hot ? 0.956 : 1.221}
++ v(xfe.vref)={cold ? 1.371 : hot ? 0.957 : 1.223}
++ v(xfe.vref_filtered)={cold ? 1.371 : hot ? 0.957 : 1.223}
++ v(xfe.vgp)={cold ? 1.839 : hot ? 2.501 : 2.184}
++ v(xfe.vcn)={cold ? 1.778 : hot ? 1.443 : 1.644}
++ v(xfe.vcp)={cold ? 1.601 : hot ? 2.089 : 1.887}
++ v(xfe.xcore.q1)={cold ? 0.685 : hot ? 0.478 : 0.611}
++ v(xfe.xcore.rtop)={cold ? 0.685 : hot ? 0.478 : 0.611}
++ v(xfe.xcore.q8)={cold ? 0.639 : hot ? 0.407 : 0.556}
++ v(xfe.xcore.n1d)={cold ? 0.887 : hot ? 0.767 : 0.842}
++ v(xfe.xcore.n2d)={cold ? 0.886 : hot ? 0.761 : 0.839}
++ v(xfe.xcore.p1d)={cold ? 2.513 : hot ? 2.873 : 2.739}
++ v(xfe.xcore.p2d)={cold ? 2.512 : hot ? 2.872 : 2.738}
++ v(xfe.xbias.qb)={cold ? 0.686 : hot ? 0.479 : 0.611}
++ v(xfe.xbias.qr)={cold ? 0.686 : hot ? 0.479 : 0.611}
++ v(xfe.xbias.qm)={cold ? 0.686 : hot ? 0.479 : 0.611}
++ v(xfe.xbias.qcn)={cold ? 0.686 : hot ? 0.479 : 0.611}
++ v(xfe.xbias.vbn)={cold ? 0.722 : hot ? 0.561 : 0.655}
++ v(xfe.xota.tail)={cold ? 2.349 : hot ? 2.030 : 2.254}
++ v(xfe.xota.na)={cold ? 0.774 : hot ? 0.642 : 0.717}
++ v(vbp)={cold ? 2.071 : hot ? 2.882 : 2.467}
++ v(vcm)={cold ? 1.371 : hot ? 0.957 : 1.223}
++ v(vbe)={cold ? 0.670 : hot ? 0.455 : 0.593}
++ v(xfe.rctat)={cold ? 0.670 : hot ? 0.455 : 0.593}
++ v(iptat)={cold ? 1.373 : hot ? 0.959 : 1.224}
++ v(ictat)={cold ? 1.369 : hot ? 0.956 : 1.221}
++ v(sum_steer)={cold ? 1.371 : hot ? 0.957 : 1.222}
++ v(iptat_fe)={cold ? 1.373 : hot ? 0.959 : 1.224}
++ v(ictat_fe)={cold ? 1.369 : hot ? 0.956 : 1.221}
++ v(sum)={cold ? 1.371 : hot ? 0.957 : 1.222}
++ v(dump)={cold ? 1.371 : hot ? 0.957 : 1.222}
++ v(xfe.xctat.tail)={cold ? 1.455 : hot ? 1.014 : 1.287}
++ v(xfe.xctat.dn)={cold ? 0.749 : hot ? 0.602 : 0.686}
++ v(xfe.xctat.x)={cold ? 0.755 : hot ? 0.609 : 0.693}
++ v(xfe.xctat.z)={cold ? 0.755 : hot ? 0.609 : 0.693}
++ v(xfe.xctat.y)={cold ? 1.532 : hot ? 1.038 : 1.348}
++ v(xota1.tail)={cold ? 2.130 : hot ? 1.481 : 1.886}
++ v(xota1.dn)={cold ? 0.726 : hot ? 0.568 : 0.660}
++ v(xota1.x)={cold ? 0.652 : hot ? 0.496 : 0.590}
++ v(xota1.z)={cold ? 0.652 : hot ? 0.496 : 0.590}
++ v(xdump.tail)={cold ? 2.100 : hot ? 1.434 : 1.850}
++ v(xdump.dn)={cold ? 0.686 : hot ? 0.508 : 0.614}
++ v(xdump.x)={cold ? 0.609 : hot ? 0.391 : 0.523}
++ v(xdump.y)={cold ? 2.343 : hot ? 1.650 : 2.082}
++ v(xdump.sb)={cold ? 0.723 : hot ? 0.561 : 0.655}
++ v(v1)={cold ? 1.371 : hot ? 0.957 : 1.222}
++ v(xfe.xstart.x)={vdd} v(xfe.xstart.xb)=0
++ v(xfe.xcore.xq1a.t)=0 v(xfe.xcore.xq1b.t)=0 v(xfe.xcore.xq1c.t)=0 v(xfe.xcore.xq1d.t)=0 v(xfe.xcore.xq8_1.t)=0
++ v(xfe.xcore.xq8_2.t)=0 v(xfe.xcore.xq8_3.t)=0 v(xfe.xcore.xq8_4.t)=0 v(xfe.xcore.xq8_5.t)=0
++ v(xfe.xcore.xq8_6.t)=0 v(xfe.xcore.xq8_7.t)=0 v(xfe.xcore.xq8_8.t)=0 v(xfe.xcore.xq8_9.t)=0
++ v(xfe.xcore.xq8_10.t)=0 v(xfe.xcore.xq8_11.t)=0 v(xfe.xcore.xq8_12.t)=0 v(xfe.xcore.xq8_13.t)=0
++ v(xfe.xcore.xq8_14.t)=0 v(xfe.xcore.xq8_15.t)=0 v(xfe.xcore.xq8_16.t)=0 v(xfe.xcore.xq8_17.t)=0
++ v(xfe.xcore.xq8_18.t)=0 v(xfe.xcore.xq8_19.t)=0 v(xfe.xcore.xq8_20.t)=0 v(xfe.xcore.xq8_21.t)=0
++ v(xfe.xcore.xq8_22.t)=0 v(xfe.xcore.xq8_23.t)=0 v(xfe.xcore.xq8_24.t)=0 v(xfe.xcore.xq8_25.t)=0
++ v(xfe.xcore.xq8_26.t)=0 v(xfe.xcore.xq8_27.t)=0 v(xfe.xcore.xq8_28.t)=0 v(xfe.xcore.xq8_29.t)=0
++ v(xfe.xcore.xq8_30.t)=0 v(xfe.xcore.xq8_31.t)=0 v(xfe.xcore.xq8_32.t)=0 v(xfe.xcore.xqc1.t)=0
++ v(xfe.xcore.xqc2.t)=0 v(xfe.xcore.xqc3.t)=0 v(xfe.xcore.xqc4.t)=0 v(xfe.xcore.xqc5.t)=0 v(xfe.xcore.xqc6.t)=0
++ v(xfe.xcore.xqc7.t)=0 v(xfe.xcore.xqc8.t)=0 v(xfe.xbias.xqba.t)=0 v(xfe.xbias.xqbb.t)=0 v(xfe.xbias.xqr1.t)=0
++ v(xfe.xbias.xqr2.t)=0 v(xfe.xbias.xqm1.t)=0 v(xfe.xbias.xqm2.t)=0 v(xfe.xbias.xqcn.t)=0
+
+.control
+set num_threads=1
+save vmeter_sum#branch vmeter_ptat#branch vmeter_ctat#branch v(v1) v(sum) v(vcm) v(dump) v(xfe.rctat) v(vbe)
++ v(xfe.xcore.rtop) v(xfe.xcore.q8)
+
+* DC currents with bit 0 held
+op
+let iptat_dc = vmeter_ptat#branch
+let ictat_dc = vmeter_ctat#branch
+let ptat_op = v(xfe.xcore.rtop) - v(xfe.xcore.q8)
+let iptat_ua = iptat_dc*1e6
+let ictat_ua = ictat_dc*1e6
+echo "iptat_ua = $&iptat_ua"
+echo "ictat_ua = $&ictat_ua"
+if ptat_op < 0.02
+  echo "Error: the front end sits in its zero-current state"
+end
+if ictat_dc < 0.2e-6
+  echo "Error: the CTAT source carries no current"
+end
+
+* Bit pattern
+tran 2n 13u 0 5n
+
+* Charge into the summing node around each isolated bit
+* Each window spans the bit and half of each neighbour, whose charge is taken at the DC
+* current, so the rest is the bit's own charge including both of its switching edges.
+let period = 1u
+meas tran q_one_a integ vmeter_sum#branch from=6.5u to=8.5u
+meas tran q_one_b integ vmeter_sum#branch from=8.5u to=10.5u
+meas tran q_one_c integ vmeter_sum#branch from=10.5u to=12.5u
+meas tran q_zero_a integ vmeter_sum#branch from=7.5u to=9.5u
+meas tran q_zero_b integ vmeter_sum#branch from=9.5u to=11.5u
+let ctat_a = 100*((q_one_a - op1.iptat_dc*period)/(-op1.ictat_dc*period) - 1)
+let ctat_b = 100*((q_one_b - op1.iptat_dc*period)/(-op1.ictat_dc*period) - 1)
+let ctat_c = 100*((q_one_c - op1.iptat_dc*period)/(-op1.ictat_dc*period) - 1)
+let ptat_a = 100*((q_zero_a + op1.ictat_dc*period)/(op1.iptat_dc*period) - 1)
+let ptat_b = 100*((q_zero_b + op1.ictat_dc*period)/(op1.iptat_dc*period) - 1)
+echo "ctat_charge_error_pct = $&ctat_a"
+echo "ctat_charge_error_pct = $&ctat_b"
+echo "ctat_charge_error_pct = $&ctat_c"
+echo "ptat_charge_error_pct = $&ptat_a"
+echo "ptat_charge_error_pct = $&ptat_b"
+
+* First-integrator swing and summing-node disturbance
+meas tran v1_max max v(v1) from=6u to=13u
+meas tran v1_min min v(v1) from=6u to=13u
+let sum_error = v(sum) - v(vcm)
+meas tran sum_dev_max max sum_error from=6u to=13u
+meas tran sum_dev_min min sum_error from=6u to=13u
+let sum_dev_mv = 1e3*max(abs(sum_dev_max), abs(sum_dev_min))
+echo "v1_min_v = $&v1_min"
+echo "v1_max_v = $&v1_max"
+echo "sum_deviation_mv = $&sum_dev_mv"
+rusage totiter accept time
+.endc
+.end
