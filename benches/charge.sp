@@ -14,11 +14,15 @@ vmeter_ctat ictat ictat_fe dc 0
 
 * First integrator, steering and dumper as in the modulator
 * Meter the summing node between dac_steer and the node that OTA1 holds.
-xsteer vdda 0 bs bs_b reset iptat ictat sum_steer dump v1 dac_steer
+xsteer vdda_steer 0 bs bs_b reset iptat ictat sum_steer dump v1 dac_steer
 vmeter_sum sum_steer sum dc 0
 xota1 vdda 0 vbp vcm sum v1 ota_miller
 xc1 sum v1 cap_cmim w=40u l=40u m=1
-xdump vdda 0 vbp vcm dump dump dumper
+xdump vdda_dump 0 vbp vcm dump dump dumper
+
+* Supply meters of the steering and the dumper
+vcell_steer vdda vdda_steer dc 0
+vcell_dump vdda vdda_dump dc 0
 xccm vcm 0 cap_cmim w=40u l=40u m=1
 
 * Bias units of the rest of the modulator
@@ -106,7 +110,7 @@ rbit_b bit_b_source bs_b 2k
 
 .control
 set num_threads=1
-save vmeter_sum#branch vmeter_ptat#branch vmeter_ctat#branch v(v1) v(sum) v(vcm) v(dump) v(xfe.rctat) v(vbe)
+save vcell_steer#branch vcell_dump#branch vmeter_sum#branch vmeter_ptat#branch vmeter_ctat#branch v(v1) v(sum) v(vcm) v(dump) v(xfe.rctat) v(vbe)
 + v(xfe.xcore.rtop) v(xfe.xcore.q8)
 
 * DC currents with bit 0 held
@@ -158,6 +162,14 @@ let sum_dev_mv = 1e3*max(abs(sum_dev_max), abs(sum_dev_min))
 echo "v1_min_v = $&v1_min"
 echo "v1_max_v = $&v1_max"
 echo "sum_deviation_mv = $&sum_dev_mv"
+
+* Supply currents while the bit changes every period
+meas tran steer_current avg vcell_steer#branch from=6.5u to=12.5u
+meas tran dump_current avg vcell_dump#branch from=6.5u to=12.5u
+let steer_na = steer_current*1e9
+let dump_ua = dump_current*1e6
+echo "steer_idd_na = $&steer_na"
+echo "dumper_idd_ua = $&dump_ua"
 rusage totiter accept time
 .endc
 .end

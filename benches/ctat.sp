@@ -12,7 +12,8 @@ xcore vdda 0 vgn vgp vcn vcp d2 vbe iptat rctat fe_core
 xbias vdda 0 vgn vbp vcn vcp vref vref_filtered vcm fe_bias
 xota vdda 0 en_b vbp vref_filtered d2 vgn fe_ota
 xstart vdda 0 en en_b vbp vgp vgn d2 vref vref_filtered fe_startup
-xctat vdda 0 en_b vbp vbe sense rctat ictat_source ctat_source
+xctat vdda_ctat 0 en_b vbp vbe sense rctat ictat_source ctat_source
+vcell_ctat vdda vdda_ctat dc 0
 
 * Tian probe, voltage in series and current into the follower's side
 vinject rctat sense dc 0 ac 0
@@ -110,7 +111,7 @@ rbit_b bit_b_source bs_b 2k
 .control
 set num_threads=1
 save v(rctat) vinject#branch v(vbe) v(sense) v(ictat) v(vcm) v(xctat.y) v(vdda)
-+ v(xcore.rtop) v(xcore.q8) vmeter#branch
++ v(xcore.rtop) v(xcore.q8) vmeter#branch vcell_ctat#branch
 
 * Follower's drain on sum
 op
@@ -129,6 +130,8 @@ echo "rctat_v = $&rctat_op"
 echo "ictat_ua = $&ictat_ua"
 echo "offset_mv = $&offset_op"
 echo "follower_vds_v = $&vds_op"
+let amplifier_ua = op1.vcell_ctat#branch*1e6
+echo "amplifier_idd_ua = $&amplifier_ua"
 
 * Refuse a zero-current operating point, whose loop gain means nothing
 let live = 1

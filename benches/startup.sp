@@ -21,7 +21,7 @@ xhigh vdda en en_b vbp_high vcm_high vbe_high iptat_high ictat_high frontend_loa
 .control
 set num_threads=1
 save v(xlow.xfe.xcore.rtop) v(xlow.xfe.xcore.q8) v(xhigh.xfe.xcore.rtop) v(xhigh.xfe.xcore.q8)
-+ v.xlow.vsum#branch v(vbe_low) v(vcm_low) v(vbp_low)
++ v.xlow.vsum#branch v.xlow.vctat#branch v.xhigh.vctat#branch v(vbe_low) v(vcm_low) v(vbp_low)
 tran 10n 151u
 
 * Voltage across R_PTAT and its final value
@@ -50,6 +50,20 @@ echo "iptat_ua = $&iptat_micro"
 echo "vbe_v = $&vbe_final"
 echo "vcm_v = $&vcm_final"
 echo "vbp_v = $&vbp_final"
+
+* I_CTAT from the CTAT source, its final value and its last exit from the 0.1 % band
+meas tran ictat_low find v.xlow.vctat#branch at=151u
+meas tran ictat_high find v.xhigh.vctat#branch at=151u
+let ictat_error_low = abs(v.xlow.vctat#branch / ictat_low - 1)
+let ictat_error_high = abs(v.xhigh.vctat#branch / ictat_high - 1)
+meas tran ictat_last_low when ictat_error_low=1e-3 cross=last
+meas tran ictat_last_high when ictat_error_high=1e-3 cross=last
+let ctat_settle_low = (ictat_last_low - 1u) / 1u
+let ctat_settle_high = (ictat_last_high - 1u) / 1u
+let ictat_micro = ictat_low / 1u
+echo "ictat_ua = $&ictat_micro"
+echo "ctat_settle_us = $&ctat_settle_low"
+echo "ctat_settle_us = $&ctat_settle_high"
 rusage totiter accept time
 .endc
 .end

@@ -13,7 +13,6 @@ C {ipin.sym} -400 -680 0 0 {name=p5 lab=vbe}
 C {ipin.sym} -400 -650 0 0 {name=p6 lab=sense}
 C {iopin.sym} -400 -620 0 0 {name=p7 lab=rctat}
 C {iopin.sym} -400 -590 0 0 {name=p8 lab=ictat}
-T {The amplifier forces vbe onto rctat, the top of R_CTAT, through the follower MF, whose drain carries I_CTAT out.} 0 -800 0 0 0.2 0.2 {}
 T {The follower's gate sits near vbe + VGS, about 1.5 V at slow_cold, which only a second gain stage reaches.} 0 -770 0 0 0.2 0.2 {}
 T {sense is the amplifier's input on the top of R_CTAT and rctat the follower's source, joined at the resistor.} 0 -710 0 0 0.2 0.2 {}
 T {Offset moves the reading by about 0.3 C per mV, so the input pair and its load are sized for 0.8 mV sigma.} 0 -740 0 0 0.2 0.2 {}
@@ -54,7 +53,7 @@ C {lab_pin.sym} 20 -180 0 1 {name=l21 lab=y}
 C {lab_pin.sym} -20 -150 0 0 {name=l22 lab=x}
 C {lab_pin.sym} 20 -120 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 20 -150 0 1 {name=l24 lab=vss}
-T {twice the current density of M5} 40 -110 0 0 0.15 0.15 {}
+T {current density of M5, so x rests near dn} 40 -110 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -150 0 0 {name=M7 l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -180 0 1 {name=l25 lab=vdda}
 C {lab_pin.sym} 280 -150 0 0 {name=l26 lab=vbp}
@@ -64,11 +63,11 @@ T {one bias unit} 340 -110 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 600 -150 0 0 {name=C1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -180 0 0 {name=l29 lab=z}
 C {lab_pin.sym} 600 -120 0 0 {name=l30 lab=y}
-T {Cc 0.6 pF} 640 -110 0 0 0.15 0.15 {}
+T {Cc 0.6 pF, crossover near 130 kHz} 640 -110 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 900 -150 0 0 {name=R1 w=0.5u l=1920u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -180 0 0 {name=l31 lab=z}
 C {lab_pin.sym} 900 -120 0 0 {name=l32 lab=x}
-T {1 MOhm, zero below the second pole} 940 -110 0 0 0.15 0.15 {}
+T {1 MOhm, about 4/gm2, zero near 0.36 MHz for 60 deg} 940 -110 0 0 0.15 0.15 {}
 T {follower and disable clamp} 0 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=MF l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=l33 lab=ictat}
