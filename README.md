@@ -19,8 +19,8 @@ T = A mu - B + trim.
    | frontend                  modulator          |    | husotherm_digital    |
    |  fe_core  Q1/Q8, R_PTAT    OTA1 + C1  (sum)  |    |  sequencer           |
    |           P_DAC --iptat--> dac_steer ---+    |    |  clk_a gate          |
-   |           Q_C ----vbe----> dumper (dump)|    |    |  sinc2 decimator     |
-   |           R_CTAT -rctat--> dac_steer    |    |    |  T = A mu - B + trim |
+   |  ctat_source --ictat-----> dac_steer    |    |    |  sinc2 decimator     |
+   |           Q_C, R_CTAT      dumper (dump)|    |    |  T = A mu - B + trim |
    |  fe_bias  vbp, vcm, V_REF  sc_int2 + OTA2    | bs |                      |
    |  fe_ota   mirror loop      comparator  ------+--->| bitstream (level_down)|
    |  fe_startup                clockgen <--------+----| clk_a, enable        |
