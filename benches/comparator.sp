@@ -33,14 +33,14 @@ rv2 v2_source v2 1k
 
 * Currents that the steering switches carry
 iptat vdda iptat 0.5u
-ictat rctat 0 0.6u
+ictat ictat 0 0.6u
 
 * Quantizer with its real loads
 xclock vdda 0 en_b ck ph1 ph1_b ph2 ph2_b latch clockgen
 xint2 vdda 0 ph1 ph1_b ph2 ph2_b en_b v1 vcm int2_n v2_int sc_int2
 rv2_int v2 v2_int 10k
 xcomp vdda 0 en_b latch v2 v1 vcm bs bs_b comparator
-xsteer vdda 0 bs bs_b en_b iptat rctat sum dump v1 dac_steer
+xsteer vdda 0 bs bs_b en_b iptat ictat sum dump v1 dac_steer
 xdown vddd 0 bs bit level_down
 xbit bit_b bit vddd 0 sg13g2_inv_1
 

@@ -12,8 +12,8 @@ renable enable_source en 1k
 renable_b enable_b_source en_b 1k
 
 * Two settled front ends
-xvgn vdda en en_b vbp_vgn vcm_vgn vbe_vgn iptat_vgn rctat_vgn frontend_loaded
-xvbp vdda en en_b vbp_vbp vcm_vbp vbe_vbp iptat_vbp rctat_vbp frontend_loaded
+xvgn vdda en en_b vbp_vgn vcm_vgn vbe_vgn iptat_vgn ictat_vgn frontend_loaded
+xvbp vdda en en_b vbp_vbp vcm_vbp vbe_vbp iptat_vbp ictat_vbp frontend_loaded
 
 * Kick from 70 to 71 us, long after the one-shot start-up has switched off, then 150 us to recover
 * Each kick starves the loop, the direction in which the V_REF path could hold it:

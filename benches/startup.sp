@@ -22,14 +22,14 @@ venable_b_again enable_b_again_source 0 pwl(0 {vdd} 1u {vdd} 1.005u 0 56u 0 56.0
 renable_again enable_again_source en_again 1k
 renable_b_again enable_b_again_source en_b_again 1k
 
-xcold vdda en_cold en_b_cold vbp_cold vcm_cold vbe_cold iptat_cold rctat_cold frontend_loaded
-xagain vdda en_again en_b_again vbp_again vcm_again vbe_again iptat_again rctat_again frontend_loaded
+xcold vdda en_cold en_b_cold vbp_cold vcm_cold vbe_cold iptat_cold ictat_cold frontend_loaded
+xagain vdda en_again en_b_again vbp_again vcm_again vbe_again iptat_again ictat_again frontend_loaded
 .ic v(xcold.xfe.d2)=0
 
 .control
 set num_threads=1
 save v(xcold.xfe.xcore.rtop) v(xcold.xfe.xcore.q8) v(xagain.xfe.xcore.rtop) v(xagain.xfe.xcore.q8)
-+ v.xcold.vsum#branch v(vbe_cold) v(vcm_cold) v(vbp_cold) v(xagain.xfe.d2)
++ v.xcold.vsum#branch v.xcold.vctat#branch v.xagain.vctat#branch v(vbe_cold) v(vcm_cold) v(vbp_cold) v(xagain.xfe.d2)
 tran 10n 157u
 
 * Voltage across R_PTAT and its final value
@@ -66,6 +66,20 @@ echo "iptat_ua = $&iptat_micro"
 echo "vbe_v = $&vbe_final"
 echo "vcm_v = $&vcm_final"
 echo "vbp_v = $&vbp_final"
+
+* I_CTAT from the CTAT source, its final value and its last exit from the 0.1 % band
+meas tran ictat_cold find v.xcold.vctat#branch at=157u
+meas tran ictat_again find v.xagain.vctat#branch at=157u
+let ictat_error_cold = abs(v.xcold.vctat#branch / ictat_cold - 1)
+let ictat_error_again = abs(v.xagain.vctat#branch / ictat_again - 1)
+meas tran ictat_last_cold when ictat_error_cold=1e-3 cross=last
+meas tran ictat_last_again when ictat_error_again=1e-3 cross=last
+let ctat_settle_cold = (ictat_last_cold - 1u) / 1u
+let ctat_settle_again = (ictat_last_again - 57u) / 1u
+let ictat_micro = ictat_cold / 1u
+echo "ictat_ua = $&ictat_micro"
+echo "ctat_settle_us = $&ctat_settle_cold"
+echo "ctat_settle_us = $&ctat_settle_again"
 rusage totiter accept time
 .endc
 .end

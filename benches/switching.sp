@@ -37,7 +37,7 @@ bv2 v2 0 v=v(vcm_source)+0.1*(2*v(v2_source)-1)
 
 * Currents that the steering switches carry
 iptat vdda_steer iptat 0.5u
-ictat rctat 0 0.6u
+ictat ictat 0 0.6u
 
 * Blocks under test with their real loads
 xup_clock vddd_up vdda_up 0 clk_a ck ck_b level_up
@@ -45,7 +45,7 @@ xclock vdda_clock 0 en_b ck ph1 ph1_b ph2 ph2_b latch clockgen
 xint2 vdda_int 0 ph1 ph1_b ph2 ph2_b en_b v1 vcm int2_n v2_int sc_int2
 rv2_int v2 v2_int 10k
 xcomp vdda_comp 0 en_b latch v2 v1 vcm bs bs_b comparator
-xsteer vdda_steer 0 bs bs_b en_b iptat rctat sum dump v1 dac_steer
+xsteer vdda_steer 0 bs bs_b en_b iptat ictat sum dump v1 dac_steer
 xdown vddd_down 0 bs bit level_down
 xbit bit_b bit vddd_logic 0 sg13g2_inv_1
 
