@@ -7,7 +7,7 @@ import subprocess
 
 import pytest
 
-BENCH = "benches/loop.sp"
+BENCH = "benches/loop.inc"
 OUTPUT_RESISTANCE = 1e3
 LOAD_RESISTANCE = 9e3
 
