@@ -21,10 +21,10 @@ meas tran ictat_final avg v.xfront.vctat#branch from=75u to=80u
 meas tran vbe_final avg v(vbe) from=75u to=80u
 let iptat_na = iptat_final / 1n
 let ictat_na = ictat_final / 1n
-let mu_ideal = iptat_final / (iptat_final + ictat_final)
+let mu_front = iptat_final / (iptat_final + ictat_final)
 echo "iptat_na = $&iptat_na"
 echo "ictat_na = $&ictat_na"
 echo "vbe_v = $&vbe_final"
-echo "mu_ideal = $&mu_ideal"
+echo "mu_front = $&mu_front"
 .endc
 .end

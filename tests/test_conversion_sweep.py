@@ -6,7 +6,7 @@ from scripts import conversion_sweep
 
 
 def test_reads_the_one_figure():
-    log = "iptat_na = 512\nmu_ideal = 0.43051\nvbe_v = 0.59\n"
+    log = "iptat_na = 512\nmu_front = 0.43051\nvbe_v = 0.59\n"
     assert conversion_sweep.read_mu(log, "case") == pytest.approx(0.43051)
 
 
@@ -17,17 +17,17 @@ def test_missing_figure_fails():
 
 def test_repeated_figure_fails():
     with pytest.raises(conversion_sweep.SweepError):
-        conversion_sweep.read_mu("mu_ideal = 0.4\nmu_ideal = 0.5\n", "case")
+        conversion_sweep.read_mu("mu_front = 0.4\nmu_front = 0.5\n", "case")
 
 
 def test_garbled_figure_fails():
     with pytest.raises(conversion_sweep.SweepError):
-        conversion_sweep.read_mu("mu_ideal = 0.4x\n", "case")
+        conversion_sweep.read_mu("mu_front = 0.4x\n", "case")
 
 
 def test_mu_out_of_range_fails():
     with pytest.raises(conversion_sweep.SweepError):
-        conversion_sweep.read_mu("mu_ideal = 1.5\n", "case")
+        conversion_sweep.read_mu("mu_front = 1.5\n", "case")
 
 
 def test_csv_has_header_and_rows(tmp_path):
