@@ -43,10 +43,12 @@ rbit bit_source bs 2k
 rbit_b bit_b_source bs_b 2k
 
 * Start from the running state at each corner
-* Guess every node from its settled value for the corner, picked by the supply. Each npn13G2
-* thermal node starts at zero rise, or its self-heating model can return NaN at 110 C.
-.param cold = {vdd < 3.1}
-.param hot = {vdd > 3.5}
+* Guess every node from its settled value for the corner, picked by the logic supply,
+* which is 1.08 V at -20 C and 1.32 V at 110 C at every corner and crossing. Nodes near vdda
+* are guessed from vdda. Each npn13G2 thermal node starts at zero rise, or its self-heating
+* model can return NaN at 110 C.
+.param cold = {vddd < 1.15}
+.param hot = {vddd > 1.25}
 .nodeset v(xfe.vgn)={cold ? 1.503 : hot ? 1.039 : 1.327}
 + v(xfe.d2)={cold ? 1.370 : hot ? 0.956 : 1.221}
 + v(xfe.vref)={cold ? 1.371 : hot ? 0.957 : 1.223}
@@ -59,16 +61,16 @@ rbit_b bit_b_source bs_b 2k
 + v(xfe.xcore.q8)={cold ? 0.639 : hot ? 0.407 : 0.556}
 + v(xfe.xcore.n1d)={cold ? 0.887 : hot ? 0.767 : 0.842}
 + v(xfe.xcore.n2d)={cold ? 0.886 : hot ? 0.761 : 0.839}
-+ v(xfe.xcore.p1d)={cold ? 2.513 : hot ? 2.873 : 2.739}
-+ v(xfe.xcore.p2d)={cold ? 2.512 : hot ? 2.872 : 2.738}
++ v(xfe.xcore.p1d)={vdd - (cold ? 0.457 : hot ? 0.757 : 0.561)}
++ v(xfe.xcore.p2d)={vdd - (cold ? 0.458 : hot ? 0.758 : 0.562)}
 + v(xfe.xbias.qb)={cold ? 0.686 : hot ? 0.479 : 0.611}
 + v(xfe.xbias.qr)={cold ? 0.686 : hot ? 0.479 : 0.611}
 + v(xfe.xbias.qm)={cold ? 0.686 : hot ? 0.479 : 0.611}
 + v(xfe.xbias.qcn)={cold ? 0.686 : hot ? 0.479 : 0.611}
 + v(xfe.xbias.vbn)={cold ? 0.722 : hot ? 0.561 : 0.655}
-+ v(xfe.xota.tail)={cold ? 2.349 : hot ? 2.030 : 2.254}
++ v(xfe.xota.tail)={vdd - (cold ? 0.621 : hot ? 1.600 : 1.046)}
 + v(xfe.xota.na)={cold ? 0.774 : hot ? 0.642 : 0.717}
-+ v(vbp)={cold ? 2.071 : hot ? 2.882 : 2.467}
++ v(vbp)={vdd - (cold ? 0.899 : hot ? 0.748 : 0.833)}
 + v(vcm)={cold ? 1.371 : hot ? 0.957 : 1.223}
 + v(vbe)={cold ? 0.670 : hot ? 0.455 : 0.593}
 + v(xfe.rctat)={cold ? 0.670 : hot ? 0.455 : 0.593}

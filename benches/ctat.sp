@@ -43,33 +43,35 @@ rbit bit_source bs 2k
 rbit_b bit_b_source bs_b 2k
 
 * Start from the running state at each corner
-* Guess every node from its settled value for the corner, picked by the supply. A guess from
-* another corner can land the operating point in the zero-current state. Each npn13G2
-* thermal node starts at zero rise, or its self-heating model can return NaN at 110 C.
-.param cold = {vdd < 3.1}
-.param hot = {vdd > 3.5}
+* Guess every node from its settled value for the corner, picked by the logic supply,
+* which is 1.08 V at -20 C and 1.32 V at 110 C at every corner and crossing. Nodes near vdda
+* are guessed from vdda. A guess from another corner can land the operating point in the
+* zero-current state. Each npn13G2 thermal node starts at zero rise, or its self-heating
+* model can return NaN at 110 C.
+.param cold = {vddd < 1.15}
+.param hot = {vddd > 1.25}
 .nodeset v(vgn)={cold ? 1.503 : hot ? 1.039 : 1.327}
 + v(d2)={cold ? 1.370 : hot ? 0.956 : 1.221}
 + v(vref)={cold ? 1.371 : hot ? 0.957 : 1.223}
 + v(vref_filtered)={cold ? 1.371 : hot ? 0.957 : 1.223}
-+ v(vgp)={cold ? 1.839 : hot ? 2.501 : 2.184}
++ v(vgp)={vdd - (cold ? 1.131 : hot ? 1.129 : 1.116)}
 + v(vcn)={cold ? 1.778 : hot ? 1.443 : 1.644}
-+ v(vcp)={cold ? 1.601 : hot ? 2.089 : 1.887}
++ v(vcp)={vdd - (cold ? 1.369 : hot ? 1.541 : 1.413)}
 + v(xcore.q1)={cold ? 0.685 : hot ? 0.478 : 0.611}
 + v(xcore.rtop)={cold ? 0.685 : hot ? 0.478 : 0.611}
 + v(xcore.q8)={cold ? 0.639 : hot ? 0.407 : 0.556}
 + v(xcore.n1d)={cold ? 0.887 : hot ? 0.767 : 0.842}
 + v(xcore.n2d)={cold ? 0.886 : hot ? 0.761 : 0.839}
-+ v(xcore.p1d)={cold ? 2.513 : hot ? 2.873 : 2.739}
-+ v(xcore.p2d)={cold ? 2.512 : hot ? 2.872 : 2.738}
++ v(xcore.p1d)={vdd - (cold ? 0.457 : hot ? 0.757 : 0.561)}
++ v(xcore.p2d)={vdd - (cold ? 0.458 : hot ? 0.758 : 0.562)}
 + v(xbias.qb)={cold ? 0.686 : hot ? 0.479 : 0.611}
 + v(xbias.qr)={cold ? 0.686 : hot ? 0.479 : 0.611}
 + v(xbias.qm)={cold ? 0.686 : hot ? 0.479 : 0.611}
 + v(xbias.qcn)={cold ? 0.686 : hot ? 0.479 : 0.611}
 + v(xbias.vbn)={cold ? 0.722 : hot ? 0.561 : 0.655}
-+ v(xota.tail)={cold ? 2.349 : hot ? 2.030 : 2.254}
++ v(xota.tail)={vdd - (cold ? 0.621 : hot ? 1.600 : 1.046)}
 + v(xota.na)={cold ? 0.774 : hot ? 0.642 : 0.717}
-+ v(vbp)={cold ? 2.071 : hot ? 2.882 : 2.467}
++ v(vbp)={vdd - (cold ? 0.899 : hot ? 0.748 : 0.833)}
 + v(vcm)={cold ? 1.371 : hot ? 0.957 : 1.223}
 + v(vbe)={cold ? 0.670 : hot ? 0.455 : 0.593}
 + v(rctat)={cold ? 0.670 : hot ? 0.455 : 0.593}
