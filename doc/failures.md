@@ -199,19 +199,50 @@ keeps 62 to 65 deg with the extracted core.
 
 ## Untrimmed error of +3.4 C at tt and +5.7 C at fast_hot
 
-A and B are fitted to the ideal I_PTAT / (I_PTAT + VBE / R_CTAT) of a front-end sweep. The
-modulator reads higher than that: OTA1 lets the summing node sit about 10 mV below vbe while
-it sinks I_CTAT, which lowers I_CTAT by about 1.7 %, and R_CTAT's body is recharged at every
-0-to-1 change. Both add about +3.4 C at tt. At fast_hot the lower VBE of the bcs bipolar corner
-adds about 2 C more. Not fixed yet: the model is to take both effects from block transients, and
-OTA1's summing-node error is to be reduced.
+The first circuit drew I_CTAT from the first integrator's summing node. OTA1 let that node sag
+about 12 mV below vbe during every bit-1 ramp, because its Miller capacitor is charged while v1
+ramps, so I_CTAT reached the integrator about 2.3 % low at every corner, and R_CTAT's body was
+recharged at each 0-to-1 change. At fast_hot the lower VBE of the bcs bipolar corner added
+about 2 C more. A CTAT source now forces VBE across R_CTAT outside the integrator, both currents
+reach the summing node as cascoded drains, and sum and dump both sit at vcm. The charge that
+each bit delivers is within 0.06 % of I x T at every corner (bench charge), and the early
+result reads +0.22 C at tt, -0.48 C at slow_cold and +1.95 C at fast_hot (bench early).
 
-## Whole-circuit runs take three times the planned CPU
+## CTAT loop had 47 deg of phase margin
 
-The early result at one corner takes about 42 minutes of CPU (about 210,000 timepoints for
+With R_z at 400 kOhm (about 1.5/gm2), the NMOS load mirror of the CTAT amplifier (660 um2 of
+gate) and the rctat node put poles close to the 130 kHz crossover. R_z of 1 MOhm puts the zero
+near 0.36 MHz and gives 61 to 63 deg at every corner.
+
+## CTAT bench settled in a zero-current state
+
+The first ctat bench guessed only the front-end nodes, and its operating point landed at vbe
+0.17 V with NaN from the npn13G2 self-heating model. It now guesses the amplifier, OTA1 and
+dumper nodes from settled values at each corner. Those values came from a transient with a
+10 kOhm DC return, because in a transient the 1e12 H inductor of the AC bench is open and OTA1
+integrated I_CTAT into its rail.
+
+## Charge bench first read I_PTAT as 1.5 nA
+
+While the integrator reset was on, dac_steer's reset switch carried the current around a meter
+placed at the summing node. The DC meters now sit on the front end's two outputs.
+
+## Bias units on vbp slowed the start-up
+
+The two bias-unit gates of the CTAT amplifier on vbp, which sits in the V_REF path, made the
+start-up at tt 0.5 to 1.3 us slower. The modulator stand-in of the front-end benches now
+carries the real count of 24 bias units (OTA1 14, dumper 4, ota_sc 6) instead of 32.
+
+## Whole-circuit runs take more than the planned CPU
+
+The first circuit took about 42 minutes of CPU for an early result (210,000 timepoints for
 310 us, 12 ms each), against 15 planned. About 560 of every 660 timepoints per clock period
-fall in the 50 ns after the two clock edges, where the level shifters, the clock generator, the
-comparator and the steering drivers switch in cascade. Not fixed yet.
+fell in the 50 ns after the two clock edges, where the level shifters, the clock generator, the
+comparator and the steering drivers switch in cascade. The early and report benches now run at
+reltol 1e-3 with a 50 ns step limit. The repaired circuit's early result takes 19 to 22 minutes
+of CPU at the three corners, with about 89,000 timepoints at 14 ms each: the timepoints fell by
+more than half, but the CTAT source and ota_sc made each one dearer. The plan's 15 minutes is
+not met, and no switching stage has been removed from the clock edges yet.
 
 ## Start-up bench operating point needs the transient fallback
 
