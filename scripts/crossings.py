@@ -18,10 +18,15 @@ def run_one(bench, corner):
     out = OUT / f"{bench}.{corner}"
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out)]
     result = subprocess.run(command, capture_output=True, text=True)
+    return read_run(bench, corner, out, result.stdout, result.returncode)
+
+
+def read_run(bench, corner, out, printed, returncode):
+    """Table rows of a finished run. A missed row still has its table, a crashed run has none."""
     table = out / "spec" / "table.md"
-    lines = [line for line in result.stdout.splitlines() if line.strip()]
-    if result.returncode != 0 or not table.is_file():
-        reason = lines[-1] if lines else f"signoff exited {result.returncode} and printed nothing"
+    if not table.is_file():
+        lines = [line for line in printed.splitlines() if line.strip()]
+        reason = lines[-1] if lines else f"signoff exited {returncode} and printed nothing"
         return bench, corner, None, reason
     rows = [line for line in table.read_text().splitlines()[2:] if line.startswith("|")]
     if not rows:

@@ -7,9 +7,12 @@ down until the next request.
 
 A pair of npn13G2 diode groups with an 8:1 emitter-area ratio sets a PTAT current through rppd
 resistors. A loop-biased, symmetrically matched current-voltage mirror biases the pair, so no
-amplifier sits in the signal path. A second-order modulator balances that PTAT current against
-a CTAT current VBE/R_CTAT, and a sinc2 decimator turns the bitstream mean mu into
-T = A mu - B + trim.
+amplifier sits in the signal path. A CTAT source forces the VBE of a third diode group across
+R_CTAT with its own amplifier and an NMOS follower, whose drain sinks I_CTAT = VBE/R_CTAT. Both
+currents are cascoded outputs, steered each bit period between the first integrator's summing
+node and a dump node, both held at vcm. A second-order modulator balances the PTAT current
+against the CTAT current, and a sinc2 decimator turns the bitstream mean
+mu = I_PTAT / (I_PTAT + I_CTAT) into T = A mu - B + trim.
 
 ## Block diagram
 
