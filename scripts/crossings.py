@@ -26,7 +26,7 @@ def read_run(bench, corner, out, printed, returncode):
     table = out / "spec" / "table.md"
     if not table.is_file():
         lines = [line for line in printed.splitlines() if line.strip()]
-        reason = lines[-1] if lines else f"signoff exited {returncode} and printed nothing"
+        reason = lines[-1] if lines else f"no table, signoff exited {returncode}"
         return bench, corner, None, reason
     rows = [line for line in table.read_text().splitlines()[2:] if line.startswith("|")]
     if not rows:
@@ -69,16 +69,21 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("output", help="Markdown table to write")
     parser.add_argument("--jobs", type=int, default=4, help="simulations at once")
+    parser.add_argument("--collect", action="store_true",
+                        help="only read the run folders that the last run left in build/crossings")
     args = parser.parse_args(argv)
 
-    # Run every bench at every crossing
+    # Run every bench at every crossing, or read the last runs
     pairs = [(bench, corner) for bench in BENCHES for corner in CORNERS]
-    print(f"crossings: {len(pairs)} runs, {args.jobs} at a time", flush=True)
-    results = []
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        for bench, corner, rows, reason in pool.map(lambda pair: run_one(*pair), pairs):
-            print(f"crossings: {bench} at {corner}: {reason or 'ran'}", flush=True)
-            results.append((bench, corner, rows, reason))
+    if args.collect:
+        print(f"crossings: reading {len(pairs)} runs from {OUT}", flush=True)
+        results = [read_run(bench, corner, OUT / f"{bench}.{corner}", "", 0) for bench, corner in pairs]
+    else:
+        print(f"crossings: {len(pairs)} runs, {args.jobs} at a time", flush=True)
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            results = list(pool.map(lambda pair: run_one(*pair), pairs))
+    for bench, corner, rows, reason in results:
+        print(f"crossings: {bench} at {corner}: {reason or 'ran'}", flush=True)
 
     # Write the table, misses included
     misses = write_report(args.output, results)
