@@ -33,30 +33,19 @@ mu = I_PTAT / (I_PTAT + I_CTAT) into T = A mu - B + trim.
 ## Results
 
 Every figure below comes from the schematic (xschem leaf netlists with estimated wire loads,
-no extracted layout), simulated by `signoff run signoff/husotherm.toml` in a clean clone of
-commit 30c842c. That run ended SIGNOFF FAIL, because the three misses below were not yet on
-signoff/pending; they are listed now. The logic figures come from Icarus and the stock flow
-in the same run. No row of the model has been simulated yet.
+no extracted layout), simulated by `signoff run signoff/husotherm.toml` in CIRUN. The drawn
+fe_core is judged on its own in signoff/fe_core.toml (see below), and the whole-circuit benches
+do not yet simulate its extraction. The logic figures come from Icarus and the stock flow in the
+same run. No row of the model has been simulated yet, because the model is not built.
 
-| Row | Limit | tt | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|
-| Active vdda current (report) | 10 uA max | 10.04 uA | | | missed, pending |
-| Power-down vdda current (powerdown) | 100 nA max | | | 29.6 uA | missed, pending |
-| Start-up to 0.1 %, d2 low / high (startup) | 50 us max | 33.1 / 33.2 us | 45.0 / 45.0 us | 29.7 / 30.6 us | met |
-| Mirror-loop phase margin (loop) | 50 deg min | 69.4 deg | 69.6 deg | 67.8 deg | met |
-| Untrimmed error, 256 bits after settling (early) | +-5 C | +3.38 C | +3.03 C | +5.72 C | missed at fast_hot, pending |
-| Untrimmed error, whole report (report) | +-5 C | +3.38 C | | | met |
-| First integrator phase margin, bit 1 / bit 0 (ota1) | 50 deg min | 75.2 / 72.0 deg | 71.6 / 67.3 deg | 78.2 / 79.2 deg | met |
-| Second integrator phase margin (ota2) | 50 deg min | 104.4 deg | 104.2 deg | 101.9 deg | met |
-| Dumper phase margin, sourcing / sinking (dumper) | 50 deg min | 77.7 / 76.5 deg | 78.8 / 77.7 deg | 76.1 / 74.6 deg | met |
-| Logic bench mismatches / cases / unknowns after reset | 0 / 8 min / 0 | 0 / 15 / 0 | | | met |
-| Flow: route violations, setup and hold slack slow, fast | 0, 0 ns min | 0; 387.1, 1.29; 394.3, 0.25 ns | | | met, 5 % derate |
-| Trimmed inaccuracy, resolution, model agreement, mismatch | | | | | not built, pending |
+RESULTSTABLE
 
-The early result decodes 1944, -1086 and 7406 codes (1/64 C) at tt, slow_cold and fast_hot,
-and the report decodes 1944 at tt (mu = 29280 / 65536). Each early run took about 42 minutes
-of CPU and 210,000 timepoints, and the report 78 minutes and 387,000 timepoints, against a
-plan of 15 and 25 minutes. doc/failures.md gives the causes of every miss.
+The early result decodes EARLYCODES codes (1/64 C) at tt, slow_cold and fast_hot, and the
+report decodes REPORTCODE at tt. The charge that each bit delivers to the summing node is within
+0.06 % of I x T at every corner (bench charge). Every row that is missed or not built stands in
+signoff/pending with its best figure, and doc/failures.md gives the cause of every miss.
+doc/crossings.md lists the runs of each block's shortest bench at the crossings of the
+specification's ranges (`make crossings`), where three cases fail.
 
 ## Set-up and use
 

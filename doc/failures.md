@@ -249,3 +249,25 @@ not met, and no switching stage has been removed from the clock edges yet.
 The sign-off run notes that the start-up bench's operating point converged only through
 ngspice's transient fallback, so a node may start unsettled. The bench still starts both front
 ends from power-down and measures settling from the enable edge. Not fixed yet.
+## Cold start failed at slow MOS, -20 C and 3.63 V
+
+At the crossing of the slow corner with the highest supply (make crossings), the front end
+started from cold, the one-shot flipped at 4 us, and the loop then settled with the replica N3
+and MK running while the core carried no PTAT current. The one-shot stays latched, and the
+re-arm watches MK, so it never fires. A repeated request at the same crossing settled in 70 us.
+Not mended yet. A re-arm that watches the core's own current, or a one-shot that flips on the
+core current, is the next step.
+
+## First integrator had 36 deg of phase margin at slow MOS with fast passives
+
+At ss MOS with bcs resistors and capacitors, -20 C and 2.97 V (make crossings), OTA1's loop
+gain had 36.4 deg of phase margin, against 58 to 74 deg at the other crossings. The slow
+second stage raises 1/gm2 while the bcs rppd lowers R_z, so the right-half-plane zero is no
+longer cancelled. Not mended yet.
+
+## A looser truncation tolerance did not shorten the whole-circuit run
+
+On the first 66 us of the early deck at tt, trtol = 40 gave exactly the same 18,333 timepoints
+and CPU time as the default of 7. About 95 timepoints fall in the 10 ns after each rising clock
+edge and 124 after each falling edge, at steps near 0.1 ns, so the step is set by the switching
+cascade itself and not by the truncation error estimate.
