@@ -164,10 +164,12 @@ proc draw_channels {trunk_x} {
 }
 
 # MOS row: each device is {cell left_net right_net gate_net}
-# Sources and drains leave downwards and gates upwards. The gate gets a poly contact above
+# Sources and drains leave downwards to the row's own channel and gates upwards to another. The gate gets a poly contact above
 # the channel, because the kit's PCell stops the poly at its end cap.
 proc mos_row {name devices width length x0 y0 pitch} {
     global channel_gap
+    channel ${name}_sd [expr {$y0 - $channel_gap}] -1
+    channel ${name}_gate [expr {$y0 + $width + 1.4}] 1
     set active [expr {$length + 0.68}]
     set x $x0
     foreach device $devices {
@@ -364,8 +366,6 @@ foreach name [centroid_order {N1 N2} $mirror_units] {
     }
 }
 lappend devices {fe_nmos_mirror vss vss vss}
-channel mirror_sd [expr {$mirror_y0 - $channel_gap}] -1
-channel mirror_gate [expr {$mirror_y0 + $mirror_unit_w + 1.4}] 1
 set mirror_right [mos_row mirror $devices $mirror_unit_w $mirror_l $nmos_x0 $mirror_y0 [expr {$mirror_l + 0.68 + 0.5}]]
 tap [expr {$nmos_x0 - 2.5}] [expr {$mirror_y0 + 2}] mirror_sd
 tie_row fe_ptap_row vss $nmos_x0 [expr {$mirror_y0 - 5.5}]
@@ -379,8 +379,6 @@ set devices {
     {fe_nmos_cascode n2d d2 vcn}
     {fe_nmos_cascode vss vss vss}
 }
-channel ncascode_sd [expr {$ncascode_y0 - $channel_gap}] -1
-channel ncascode_gate [expr {$ncascode_y0 + $ncascode_w + 1.4}] 1
 mos_row ncascode $devices $ncascode_w $ncascode_l $nmos_x0 $ncascode_y0 [expr {$ncascode_l + 0.68 + 0.5}]
 tap [expr {$nmos_x0 - 2.5}] [expr {$ncascode_y0 + 2}] ncascode_sd
 
@@ -395,8 +393,6 @@ foreach name [centroid_order {P1 P2 PDAC PC} $signal_units] {
     lappend devices [list fe_pmos_signal vdda [dict get $drains $name] vgp]
 }
 lappend devices {fe_pmos_signal vdda vdda vdda}
-channel signal_sd [expr {$signal_y0 - $channel_gap}] -1
-channel signal_gate [expr {$signal_y0 + $signal_unit_w + 1.4}] 1
 set signal_right [mos_row signal $devices $signal_unit_w $signal_l $pmos_x0 $signal_y0 [expr {$signal_l + 0.68 + 1.2}]]
 
 set ntap_y_mid [expr {$signal_y0 + $signal_unit_w + 1.4 + 0.7 + 1.3}]
@@ -409,8 +405,6 @@ set devices {
     {fe_pmos_cascode pcd vbe vcp}
     {fe_pmos_cascode vdda vdda vdda}
 }
-channel pcascode_sd [expr {$pcascode_y0 - $channel_gap}] -1
-channel pcascode_gate [expr {$pcascode_y0 + $pcascode_w + 1.4}] 1
 mos_row pcascode $devices $pcascode_w $pcascode_l $pmos_x0 $pcascode_y0 [expr {$pcascode_l + 0.68 + 1.2}]
 set ntap_y2 [expr {$pcascode_y0 + $pcascode_w + 1.4 + 2 * 0.7 + 1.0}]
 puts "rows at y: resistors $res_y0, bipolar $bjt_y0, mirror $mirror_y0, NMOS cascodes $ncascode_y0,\

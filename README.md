@@ -50,7 +50,7 @@ specification's ranges (`make crossings`), where three cases fail.
 ## Set-up and use
 
 The project needs the EDA tools of this machine on PATH: ngspice 45 with d_cosim, xschem,
-Icarus Verilog 13 (the one in /usr/local/bin), Yosys, the OpenROAD flow scripts in $FLOW_HOME,
+Icarus Verilog 13 (the one in /usr/local/bin), Yosys, Magic, KLayout, the OpenROAD flow scripts in $FLOW_HOME,
 the IHP SG13G2 kit in $PDK_ROOT, and `signoff`, the sign-off command. Only a run of `signoff`
 that ends with SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is
 on the pending list, signoff/pending.
@@ -63,9 +63,17 @@ make test     # the CI check: build, unit tests, signoff run on every configurat
 ```
 
 `make test` builds the leaf netlists from the xschem schematics, compiles the logic for the
-co-simulation, runs the unit tests of the project's scripts, runs `signoff run` on
-every configuration in signoff/ and prints signoff/pending. `make conversion` refits A and B from a
-front-end temperature sweep at typical and rewrites rtl/husotherm_conversion.svh.
+co-simulation, draws and extracts fe_core, runs the unit tests of the project's scripts, runs
+`signoff run` on every configuration in signoff/ and prints signoff/pending. `make conversion`
+refits A and B from a front-end temperature sweep at typical, with the CTAT source's loop
+closed, and rewrites rtl/husotherm_conversion.svh. `make crossings` runs each block's shortest
+bench at four crossings of the specification's ranges (crossings/husotherm_crossings.toml) and
+writes doc/crossings.md, misses included. The bench early_tight repeats the early result at
+reltol 1e-4 with a 10 ns step, the reference for the early and report benches' looser settings:
+
+```
+signoff sim signoff/husotherm.toml early_tight --corner tt
+```
 
 ## Drawn front-end core
 
@@ -117,8 +125,9 @@ its poly-to-substrate capacitance, which is most of vgn's (316 fF to vss under N
 | rtl/ | husotherm_digital in SystemVerilog, the clock gate and the co-simulation wrapper |
 | benches/ | ngspice decks and the logic bench script |
 | flow/ | the stock OpenROAD flow for the logic |
-| scripts/ | conversion fit, sweep and report decoding |
+| scripts/ | conversion fit and sweep, report decoding, trimmed mismatch error, crossing runs |
 | model/ | the decimator reference and the conversion sweep it fits |
 | layout/ | the Magic script that draws fe_core, its PCell step and the picture script |
 | tests/ | unit tests, Icarus benches and their cases |
-| doc/ | design review and design failures |
+| crossings/ | the configuration with the crossing corners |
+| doc/ | design review, design failures, crossing runs and the layout picture |

@@ -244,6 +244,12 @@ of CPU at the three corners, with about 89,000 timepoints at 14 ms each: the tim
 more than half, but the CTAT source and ota_sc made each one dearer. The plan's 15 minutes is
 not met, and no switching stage has been removed from the clock edges yet.
 
+The looser setting also fails its own test. Against the bench early_tight (reltol 1e-4, 10 ns
+step) on the same circuit, reltol 1e-3 with a 50 ns step moved the decoded code by 8 codes at
+tt (1742 against 1734), 10 at slow_cold (-1311 against -1301) and 23 at fast_hot (7165 against
+7188), where at most 3 codes (0.05 C) are allowed. The tight runs took 51 to 52 minutes of CPU
+for about 205,000 timepoints each, on a loaded machine.
+
 ## Start-up bench operating point needs the transient fallback
 
 The sign-off run notes that the start-up bench's operating point converged only through
