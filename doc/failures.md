@@ -268,8 +268,10 @@ core current, is the next step.
 
 At ss MOS with bcs resistors and capacitors, -20 C and 2.97 V (make crossings), OTA1's loop
 gain had 36.4 deg of phase margin, against 58 to 74 deg at the other crossings. The slow
-second stage raises 1/gm2 while the bcs rppd lowers R_z, so the right-half-plane zero is no
-longer cancelled. Not mended yet.
+second stage raises 1/gm2 while the bcs rppd lowers R_z. R_z alone does not mend it: at that
+crossing the bit-1 margin was 27 deg with R_z at 400 um of rppd, 36 deg at 585 um and 30 deg
+at 900 um, and 900 um cut the tt margin to 22 deg. The low margin is in bit 1, where the CTAT
+follower's drain sits on the summing node, and its cause is not found yet. Not mended yet.
 
 ## A looser truncation tolerance did not shorten the whole-circuit run
 
