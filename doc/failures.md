@@ -261,8 +261,10 @@ At the crossing of the slow corner with the highest supply (make crossings), the
 started from cold, the one-shot flipped at 4 us, and the loop then settled with the replica N3
 and MK running while the core carried no PTAT current. The one-shot stays latched, and the
 re-arm watches MK, so it never fires. A repeated request at the same crossing settled in 70 us.
-Not mended yet. A re-arm that watches the core's own current, or a one-shot that flips on the
-core current, is the next step.
+Not mended yet. One trial moved the one-shot's detector MK from 12 bias units on vbp to two
+signal units on vgp, so that it sees the core's current, with MD lengthened to 420 um for a
+flip near a third of I_PTAT. Every start then failed, at tt too, and the mirror loop lost 6 to
+9 deg to the extra load on vgp, so the trial was dropped.
 
 ## First integrator had 36 deg of phase margin at slow MOS with fast passives
 
