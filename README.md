@@ -32,20 +32,45 @@ mu = I_PTAT / (I_PTAT + I_CTAT) into T = A mu - B + trim.
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaf netlists with estimated wire loads,
-no extracted layout), simulated by `signoff run signoff/husotherm.toml` in CIRUN. The drawn
-fe_core is judged on its own in signoff/fe_core.toml (see below), and the whole-circuit benches
-do not yet simulate its extraction. The logic figures come from Icarus and the stock flow in the
-same run. No row of the model has been simulated yet, because the model is not built.
+Every figure below comes from the schematic (xschem leaf netlists with estimated wire loads, no
+extracted layout), simulated by `signoff run signoff/husotherm.toml` in a clean clone of commit
+a2aa3eb with an empty HOME (`bash .ci/run`). That run ended SIGNOFF OPEN, with every failing row
+on signoff/pending. It ran the early and report benches at reltol 1e-3 with a 50 ns step, which
+were then found to move the decoded code by more than the 3 codes allowed, so the early figures
+below come from `signoff sim` runs of the same circuit at reltol 1e-4 with a 10 ns step, and the
+report figures, marked loose, from the looser run. The drawn fe_core is judged on its own in
+signoff/fe_core.toml (see below), and the whole-circuit benches do not yet simulate its
+extraction. The logic figures come from Icarus and the stock flow in the same run. No row of the
+model has been simulated yet, because the model is not built.
 
-RESULTSTABLE
+| Row | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| Active vdda current (report) | 10 uA max | 9.34 uA (loose) | | | met |
+| Power-down vdda current, clock running (powerdown) | 100 nA max | 1.70 nA | 1.36 nA | 6.80 nA | met (the specification's row is fast_hot) |
+| Start-up to 0.1 %, cold / repeated request (startup) | 50 us max | 34.0 / 40.6 us | 39.6 / 42.0 us | 33.2 / 34.9 us | met |
+| Mirror-loop phase margin (loop) | 50 deg min | 68.3 deg | 68.7 deg | 66.8 deg | met |
+| Untrimmed error, 256 bits after settling (early) | +-5 C | +0.09 C | -0.33 C | +2.31 C | met |
+| Untrimmed error, whole report (report) | +-5 C | +0.16 C (loose) | | | met |
+| First integrator phase margin, worse bit (ota1) | 50 deg min | 66.4 deg | 62.8 deg | 73.9 deg | met |
+| Second integrator phase margin (ota2) | 50 deg min | 91.1 deg | 93.0 deg | 88.7 deg | met |
+| Dumper phase margin, worse case (dumper) | 50 deg min | 78.6 deg | 79.5 deg | 77.3 deg | met |
+| CTAT source phase margin, drain on sum or dump (ctat) | 50 deg min | 62.4 deg | 62.8 deg | 60.9 deg | met |
+| Front-end error after the 27 C trim, 3 sigma of 20 seeds (mismatch), hot / cold | +-2 C | -0.47 to +1.57 / -0.06 to +1.41 C | | | met (samples at tt) |
+| Charge of a bit against I x T, PTAT / CTAT (charge), worst | +-0.1 % | -0.029 / +0.030 % | +0.059 / -0.039 % | -0.032 / +0.039 % | met |
+| Loop recovery after a 1 us kick on vgn or vbp (recovery), worse kick | 100 us max | 104.2 us | 101.6 us | 49.8 us | missed, pending |
+| Switching current of shifters, clock, comparator, steering (switching) | 0.8 uA max | 0.674 uA | | | met |
+| Comparator: wrong decisions at 2 mV, unheld bits, reset faults (comparator) | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | met |
+| Logic bench mismatches / cases / unknowns after reset | 0 / 8 min / 0 | 0 / 15 / 0 | | | met |
+| Flow: route violations; setup and hold slack slow; fast | 0, 0 ns min | 0; 387.6, 1.35; 394.6, 0.28 ns | | | met, 5 % derate |
+| Trimmed inaccuracy, resolution, model agreement | | | | | not built, pending |
 
-The early result decodes EARLYCODES codes (1/64 C) at tt, slow_cold and fast_hot, and the
-report decodes REPORTCODE at tt. The charge that each bit delivers to the summing node is within
-0.06 % of I x T at every corner (bench charge). Every row that is missed or not built stands in
-signoff/pending with its best figure, and doc/failures.md gives the cause of every miss.
-doc/crossings.md lists the runs of each block's shortest bench at the crossings of the
-specification's ranges (`make crossings`), where three cases fail.
+The early result decodes 1734, -1301 and 7188 codes (1/64 C) at tt, slow_cold and fast_hot, and
+the looser report run decoded 1738 at tt (mu = 0.44186). Each early run took 51 to 52 minutes of
+CPU for about 205,000 timepoints, against a plan of 15. The charge that each bit delivers to the
+summing node is within 0.06 % of I x T at every corner (bench charge). Every row that is missed
+or not built stands in signoff/pending with its best figure, and doc/failures.md gives the cause
+of every miss. doc/crossings.md lists the runs of each block's shortest bench at the crossings
+of the specification's ranges (`make crossings`), where three cases fail.
 
 ## Set-up and use
 
@@ -68,12 +93,7 @@ co-simulation, draws and extracts fe_core, runs the unit tests of the project's 
 refits A and B from a front-end temperature sweep at typical, with the CTAT source's loop
 closed, and rewrites rtl/husotherm_conversion.svh. `make crossings` runs each block's shortest
 bench at four crossings of the specification's ranges (crossings/husotherm_crossings.toml) and
-writes doc/crossings.md, misses included. The bench early_tight repeats the early result at
-reltol 1e-4 with a 10 ns step, the reference for the early and report benches' looser settings:
-
-```
-signoff sim signoff/husotherm.toml early_tight --corner tt
-```
+writes doc/crossings.md, misses included.
 
 ## Drawn front-end core
 
@@ -109,12 +129,15 @@ self-heating stall the operating point. signoff/fe_core.toml judges DRC, LVS and
 phase margin with this extraction in benches/loop_drawn.sp, which shares benches/loop.inc with
 the schematic bench.
 
-`signoff run signoff/fe_core.toml` ended SIGNOFF PASS: no DRC violation, LVS matched 132
-devices and 10 ports, 1,966 fF of extracted wiring capacitance, and mirror-loop phase margins of
-64.3, 65.2 and 62.1 deg at tt, slow_cold and fast_hot, against 69.4, 69.6 and 67.8 deg with the
-schematic. The wiring is far above the schematic's estimates: 335 fF on vgn, 149 fF on vgp and
-72 fF on d2, against 10, 10 and 5 fF. Magic's extraction rules in the kit give every gate area
-its poly-to-substrate capacitance, which is most of vgn's (316 fF to vss under N1 and N2).
+In the same CI run, `signoff run signoff/fe_core.toml` ended SIGNOFF PASS: no DRC
+violation, LVS matched 142 devices and 10 ports, 1,966 fF of extracted wiring capacitance, and
+mirror-loop phase margins of 63.3, 64.2 and 61.1 deg at tt, slow_cold and fast_hot with the
+extracted core, against 68.3, 68.7 and 66.8 deg with the schematic. The wiring is far above the
+schematic's estimates: 335 fF on vgn, 149 fF on vgp and 72 fF on d2, against 10, 10 and 5 fF.
+Magic's extraction rules in the kit give every gate area its poly-to-substrate capacitance,
+which is most of vgn's (316 fF to vss under N1 and N2). The per-net figures come from the
+extraction that the layout work ran before N1, N2 and the PMOS signal units became unit
+devices in the schematic; the layout itself did not change.
 
 ## Layout of the sources
 

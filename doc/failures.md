@@ -238,23 +238,26 @@ carries the real count of 24 bias units (OTA1 14, dumper 4, ota_sc 6) instead of
 The first circuit took about 42 minutes of CPU for an early result (210,000 timepoints for
 310 us, 12 ms each), against 15 planned. About 560 of every 660 timepoints per clock period
 fell in the 50 ns after the two clock edges, where the level shifters, the clock generator, the
-comparator and the steering drivers switch in cascade. The early and report benches now run at
-reltol 1e-3 with a 50 ns step limit. The repaired circuit's early result takes 19 to 22 minutes
-of CPU at the three corners, with about 89,000 timepoints at 14 ms each: the timepoints fell by
-more than half, but the CTAT source and ota_sc made each one dearer. The plan's 15 minutes is
-not met, and no switching stage has been removed from the clock edges yet.
+comparator and the steering drivers switch in cascade. At reltol 1e-3 with a 50 ns step limit, the
+repaired circuit's early result took 19 to 22 minutes of CPU at the three corners, with about
+89,000 timepoints at 14 ms each: the timepoints fell by more than half, but the CTAT source and
+ota_sc made each one dearer. No switching stage has been removed from the clock edges yet.
 
-The looser setting also fails its own test. Against the bench early_tight (reltol 1e-4, 10 ns
-step) on the same circuit, reltol 1e-3 with a 50 ns step moved the decoded code by 8 codes at
-tt (1742 against 1734), 10 at slow_cold (-1311 against -1301) and 23 at fast_hot (7165 against
-7188), where at most 3 codes (0.05 C) are allowed. The tight runs took 51 to 52 minutes of CPU
-for about 205,000 timepoints each, on a loaded machine.
+The looser setting also fails its own test. Against a run at reltol 1e-4 with a 10 ns step
+on the same circuit, reltol 1e-3 with a 50 ns step moved the decoded code by 8 codes at tt
+(1742 against 1734), 10 at slow_cold (-1311 against -1301) and 23 at fast_hot (7165 against
+7188), where at most 3 codes (0.05 C) are allowed. A 50 ns step at reltol 1e-4 alone took more
+than 53 minutes of CPU and was stopped unfinished, no faster than the 10 ns run. The early and
+report benches are therefore back at reltol 1e-4 with a 10 ns step: 51 to 52 minutes of CPU for
+about 205,000 timepoints at each corner, on a loaded machine. The plan's 15 and 25 minutes are
+not met.
 
 ## Start-up bench operating point needs the transient fallback
 
 The sign-off run notes that the start-up bench's operating point converged only through
 ngspice's transient fallback, so a node may start unsettled. The bench still starts both front
 ends from power-down and measures settling from the enable edge. Not fixed yet.
+
 ## Cold start failed at slow MOS, -20 C and 3.63 V
 
 At the crossing of the slow corner with the highest supply (make crossings), the front end
