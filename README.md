@@ -70,7 +70,8 @@ CPU for about 205,000 timepoints, against a plan of 15. The charge that each bit
 summing node is within 0.06 % of I x T at every corner (bench charge). Every row that is missed
 or not built stands in signoff/pending with its best figure, and doc/failures.md gives the cause
 of every miss. doc/crossings.md lists the runs of each block's shortest bench at the crossings
-of the specification's ranges (`make crossings`), where three cases fail.
+of the specification's ranges (`make crossings`). There a cold start and one phase margin fail,
+and four loop and CTAT runs find no operating point.
 
 ## Set-up and use
 
