@@ -34,23 +34,20 @@ mu = I_PTAT / (I_PTAT + I_CTAT) into T = A mu - B + trim.
 
 Every figure below comes from the schematic (xschem leaf netlists with estimated wire loads, no
 extracted layout), simulated by `signoff run signoff/husotherm.toml` in a clean clone of commit
-a2aa3eb with an empty HOME (`bash .ci/run`). That run ended SIGNOFF OPEN, with every failing row
-on signoff/pending. It ran the early and report benches at reltol 1e-3 with a 50 ns step, which
-were then found to move the decoded code by more than the 3 codes allowed, so the early figures
-below come from `signoff sim` runs of the same circuit at reltol 1e-4 with a 10 ns step, and the
-report figures, marked loose, from the looser run. The drawn fe_core is judged on its own in
-signoff/fe_core.toml (see below), and the whole-circuit benches do not yet simulate its
+16bc1f0 with an empty HOME (`bash .ci/run`, 91 minutes on this 8-core machine). That run ended
+SIGNOFF OPEN, with every failing row on signoff/pending. The drawn fe_core is judged on its own
+in signoff/fe_core.toml (see below), and the whole-circuit benches do not yet simulate its
 extraction. The logic figures come from Icarus and the stock flow in the same run. No row of the
 model has been simulated yet, because the model is not built.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Active vdda current (report) | 10 uA max | 9.34 uA (loose) | | | met |
+| Active vdda current (report) | 10 uA max | 9.34 uA | | | met |
 | Power-down vdda current, clock running (powerdown) | 100 nA max | 1.70 nA | 1.36 nA | 6.80 nA | met (the specification's row is fast_hot) |
 | Start-up to 0.1 %, cold / repeated request (startup) | 50 us max | 34.0 / 40.6 us | 39.6 / 42.0 us | 33.2 / 34.9 us | met |
 | Mirror-loop phase margin (loop) | 50 deg min | 68.3 deg | 68.7 deg | 66.8 deg | met |
 | Untrimmed error, 256 bits after settling (early) | +-5 C | +0.09 C | -0.33 C | +2.31 C | met |
-| Untrimmed error, whole report (report) | +-5 C | +0.16 C (loose) | | | met |
+| Untrimmed error, whole report (report) | +-5 C | +0.08 C | | | met |
 | First integrator phase margin, worse bit (ota1) | 50 deg min | 66.4 deg | 62.8 deg | 73.9 deg | met |
 | Second integrator phase margin (ota2) | 50 deg min | 91.1 deg | 93.0 deg | 88.7 deg | met |
 | Dumper phase margin, worse case (dumper) | 50 deg min | 78.6 deg | 79.5 deg | 77.3 deg | met |
@@ -65,13 +62,13 @@ model has been simulated yet, because the model is not built.
 | Trimmed inaccuracy, resolution, model agreement | | | | | not built, pending |
 
 The early result decodes 1734, -1301 and 7188 codes (1/64 C) at tt, slow_cold and fast_hot, and
-the looser report run decoded 1738 at tt (mu = 0.44186). Each early run took 51 to 52 minutes of
-CPU for about 205,000 timepoints, against a plan of 15. The charge that each bit delivers to the
-summing node is within 0.06 % of I x T at every corner (bench charge). Every row that is missed
-or not built stands in signoff/pending with its best figure, and doc/failures.md gives the cause
-of every miss. doc/crossings.md lists the runs of each block's shortest bench at the crossings
-of the specification's ranges (`make crossings`). There a cold start and one phase margin fail,
-and four loop and CTAT runs find no operating point.
+the report decodes 1733 at tt. Each early run took 51 to 52 minutes of CPU for about 205,000
+timepoints, against a plan of 15. The charge that each bit delivers to the summing node is
+within 0.06 % of I x T at every corner (bench charge). Every row that is missed or not built
+stands in signoff/pending with its best figure, and doc/failures.md gives the cause of every
+miss. doc/crossings.md lists the runs of each block's shortest bench at the crossings of the
+specification's ranges (`make crossings`). There a cold start and one phase margin fail, and
+four loop and CTAT runs find no operating point.
 
 ## Set-up and use
 
