@@ -62,12 +62,12 @@ model has been simulated yet, because the model is not built.
 | Trimmed inaccuracy, resolution, model agreement | | | | | not built, pending |
 
 The early result decodes 1734, -1301 and 7188 codes (1/64 C) at tt, slow_cold and fast_hot, and
-the report decodes 1733 at tt. Each early run took 51 to 52 minutes of CPU for about 205,000
-timepoints, against a plan of 15. The charge that each bit delivers to the summing node is
-within 0.06 % of I x T at every corner (bench charge). Every row that is missed or not built
-stands in signoff/pending with its best figure, and doc/failures.md gives the cause of every
-miss. doc/crossings.md lists the runs of each block's shortest bench at the crossings of the
-specification's ranges (`make crossings`). There a cold start and one phase margin fail, and
+the report decodes 1733 at tt. In that run each early result took 54 to 55 minutes of CPU for
+about 205,000 timepoints, against a plan of 15. The charge that each bit delivers to the summing
+node is within 0.06 % of I x T at every corner (bench charge). Every row that is missed or not
+built stands in signoff/pending with its best figure, and doc/failures.md gives the cause of
+every miss. doc/crossings.md lists the runs of each block's shortest bench at the crossings of
+the specification's ranges (`make crossings`). There a cold start and one phase margin fail, and
 four loop and CTAT runs find no operating point.
 
 ## Set-up and use
