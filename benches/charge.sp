@@ -97,17 +97,17 @@ rbit_b bit_b_source bs_b 2k
 + v(xdump.sb)={cold ? 0.723 : hot ? 0.561 : 0.655}
 + v(v1)={cold ? 1.371 : hot ? 0.957 : 1.222}
 + v(xfe.xstart.x)={vdd} v(xfe.xstart.xb)=0
-+ v(xfe.xcore.xq1a.t)=0 v(xfe.xcore.xq1b.t)=0 v(xfe.xcore.xq1c.t)=0 v(xfe.xcore.xq1d.t)=0 v(xfe.xcore.xq8_1.t)=0
-+ v(xfe.xcore.xq8_2.t)=0 v(xfe.xcore.xq8_3.t)=0 v(xfe.xcore.xq8_4.t)=0 v(xfe.xcore.xq8_5.t)=0
-+ v(xfe.xcore.xq8_6.t)=0 v(xfe.xcore.xq8_7.t)=0 v(xfe.xcore.xq8_8.t)=0 v(xfe.xcore.xq8_9.t)=0
-+ v(xfe.xcore.xq8_10.t)=0 v(xfe.xcore.xq8_11.t)=0 v(xfe.xcore.xq8_12.t)=0 v(xfe.xcore.xq8_13.t)=0
-+ v(xfe.xcore.xq8_14.t)=0 v(xfe.xcore.xq8_15.t)=0 v(xfe.xcore.xq8_16.t)=0 v(xfe.xcore.xq8_17.t)=0
-+ v(xfe.xcore.xq8_18.t)=0 v(xfe.xcore.xq8_19.t)=0 v(xfe.xcore.xq8_20.t)=0 v(xfe.xcore.xq8_21.t)=0
-+ v(xfe.xcore.xq8_22.t)=0 v(xfe.xcore.xq8_23.t)=0 v(xfe.xcore.xq8_24.t)=0 v(xfe.xcore.xq8_25.t)=0
-+ v(xfe.xcore.xq8_26.t)=0 v(xfe.xcore.xq8_27.t)=0 v(xfe.xcore.xq8_28.t)=0 v(xfe.xcore.xq8_29.t)=0
-+ v(xfe.xcore.xq8_30.t)=0 v(xfe.xcore.xq8_31.t)=0 v(xfe.xcore.xq8_32.t)=0 v(xfe.xcore.xqc1.t)=0
-+ v(xfe.xcore.xqc2.t)=0 v(xfe.xcore.xqc3.t)=0 v(xfe.xcore.xqc4.t)=0 v(xfe.xcore.xqc5.t)=0 v(xfe.xcore.xqc6.t)=0
-+ v(xfe.xcore.xqc7.t)=0 v(xfe.xcore.xqc8.t)=0 v(xfe.xbias.xqba.t)=0 v(xfe.xbias.xqbb.t)=0 v(xfe.xbias.xqr1.t)=0
++ v(xfe.xcore.xq1-1.t)=0 v(xfe.xcore.xq1-2.t)=0 v(xfe.xcore.xq1-3.t)=0 v(xfe.xcore.xq1-4.t)=0 v(xfe.xcore.xq8-1.t)=0
++ v(xfe.xcore.xq8-2.t)=0 v(xfe.xcore.xq8-3.t)=0 v(xfe.xcore.xq8-4.t)=0 v(xfe.xcore.xq8-5.t)=0
++ v(xfe.xcore.xq8-6.t)=0 v(xfe.xcore.xq8-7.t)=0 v(xfe.xcore.xq8-8.t)=0 v(xfe.xcore.xq8-9.t)=0
++ v(xfe.xcore.xq8-10.t)=0 v(xfe.xcore.xq8-11.t)=0 v(xfe.xcore.xq8-12.t)=0 v(xfe.xcore.xq8-13.t)=0
++ v(xfe.xcore.xq8-14.t)=0 v(xfe.xcore.xq8-15.t)=0 v(xfe.xcore.xq8-16.t)=0 v(xfe.xcore.xq8-17.t)=0
++ v(xfe.xcore.xq8-18.t)=0 v(xfe.xcore.xq8-19.t)=0 v(xfe.xcore.xq8-20.t)=0 v(xfe.xcore.xq8-21.t)=0
++ v(xfe.xcore.xq8-22.t)=0 v(xfe.xcore.xq8-23.t)=0 v(xfe.xcore.xq8-24.t)=0 v(xfe.xcore.xq8-25.t)=0
++ v(xfe.xcore.xq8-26.t)=0 v(xfe.xcore.xq8-27.t)=0 v(xfe.xcore.xq8-28.t)=0 v(xfe.xcore.xq8-29.t)=0
++ v(xfe.xcore.xq8-30.t)=0 v(xfe.xcore.xq8-31.t)=0 v(xfe.xcore.xq8-32.t)=0 v(xfe.xcore.xqc-1.t)=0
++ v(xfe.xcore.xqc-2.t)=0 v(xfe.xcore.xqc-3.t)=0 v(xfe.xcore.xqc-4.t)=0 v(xfe.xcore.xqc-5.t)=0 v(xfe.xcore.xqc-6.t)=0
++ v(xfe.xcore.xqc-7.t)=0 v(xfe.xcore.xqc-8.t)=0 v(xfe.xbias.xqba.t)=0 v(xfe.xbias.xqbb.t)=0 v(xfe.xbias.xqr1.t)=0
 + v(xfe.xbias.xqr2.t)=0 v(xfe.xbias.xqm1.t)=0 v(xfe.xbias.xqm2.t)=0 v(xfe.xbias.xqcn.t)=0
 
 .control

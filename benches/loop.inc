@@ -81,6 +81,20 @@ xdump vdda dump_gate ictat 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
 + v(xbias.xqr2.t)=0 v(xbias.xqm1.t)=0 v(xbias.xqm2.t)=0 v(xbias.xqcn.t)=0 v(xsum_top.t)=0
 + v(xsum_bottom.t)=0 v(xdump_top.t)=0 v(xdump_bottom.t)=0
 
+
+* Start each npn13G2 of the core, named alike in the schematic and the extraction at zero rise
+.nodeset v(xcore.xq1-1.t)=0 v(xcore.xq1-2.t)=0 v(xcore.xq1-3.t)=0 v(xcore.xq1-4.t)=0 v(xcore.xq8-1.t)=0
++ v(xcore.xq8-2.t)=0 v(xcore.xq8-3.t)=0 v(xcore.xq8-4.t)=0 v(xcore.xq8-5.t)=0
++ v(xcore.xq8-6.t)=0 v(xcore.xq8-7.t)=0 v(xcore.xq8-8.t)=0 v(xcore.xq8-9.t)=0
++ v(xcore.xq8-10.t)=0 v(xcore.xq8-11.t)=0 v(xcore.xq8-12.t)=0 v(xcore.xq8-13.t)=0
++ v(xcore.xq8-14.t)=0 v(xcore.xq8-15.t)=0 v(xcore.xq8-16.t)=0 v(xcore.xq8-17.t)=0
++ v(xcore.xq8-18.t)=0 v(xcore.xq8-19.t)=0 v(xcore.xq8-20.t)=0 v(xcore.xq8-21.t)=0
++ v(xcore.xq8-22.t)=0 v(xcore.xq8-23.t)=0 v(xcore.xq8-24.t)=0 v(xcore.xq8-25.t)=0
++ v(xcore.xq8-26.t)=0 v(xcore.xq8-27.t)=0 v(xcore.xq8-28.t)=0 v(xcore.xq8-29.t)=0
++ v(xcore.xq8-30.t)=0 v(xcore.xq8-31.t)=0 v(xcore.xq8-32.t)=0 v(xcore.xqc-1.t)=0
++ v(xcore.xqc-2.t)=0 v(xcore.xqc-3.t)=0 v(xcore.xqc-4.t)=0 v(xcore.xqc-5.t)=0 v(xcore.xqc-6.t)=0
++ v(xcore.xqc-7.t)=0 v(xcore.xqc-8.t)=0
+
 .control
 set num_threads=1
 save v(vgn_ota) vinject#branch v(vgn) v(d2) v(xcore.rtop) v(xcore.q8)

@@ -8,7 +8,4 @@ Front-end mirror loop phase margin with the drawn core
 
 .include $ROOT/benches/loop.inc
 
-* Start each npn13G2 of the extracted core at zero rise, named as in its netlist
-.include $ROOT/build/layout/fe_core_nodeset.inc
-
 .end

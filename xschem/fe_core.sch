@@ -17,226 +17,226 @@ C {opin.sym} -400 -80 0 0 {name=p9 lab=iptat}
 C {iopin.sym} -400 -50 0 0 {name=p10 lab=rctat}
 T {Q1, 4 units} -40 -70 0 0 0.3 0.3 {}
 T {unit npn13G2 repeated, each draws its own saturation-current mismatch} -40 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1A model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1-1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=q1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=q1}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 260 0 0 0 {name=Q1B model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 260 0 0 0 {name=Q1-2 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 280 -30 0 1 {name=l5 lab=q1}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=q1}
 C {lab_pin.sym} 280 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 280 0 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 520 0 0 0 {name=Q1C model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 520 0 0 0 {name=Q1-3 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 540 -30 0 1 {name=l9 lab=q1}
 C {lab_pin.sym} 500 0 0 0 {name=l10 lab=q1}
 C {lab_pin.sym} 540 30 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 540 0 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 780 0 0 0 {name=Q1D model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 780 0 0 0 {name=Q1-4 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 800 -30 0 1 {name=l13 lab=q1}
 C {lab_pin.sym} 760 0 0 0 {name=l14 lab=q1}
 C {lab_pin.sym} 800 30 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 800 0 0 1 {name=l16 lab=vss}
 T {Q8, 32 units} -40 210 0 0 0.3 0.3 {}
 T {8 times the emitters of Q1 for dVBE = (kT/q) ln 8} -40 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 280 0 0 {name=Q8_1 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 0 280 0 0 {name=Q8-1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 250 0 1 {name=l17 lab=q8}
 C {lab_pin.sym} -20 280 0 0 {name=l18 lab=q8}
 C {lab_pin.sym} 20 310 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 20 280 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 260 280 0 0 {name=Q8_2 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 260 280 0 0 {name=Q8-2 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 280 250 0 1 {name=l21 lab=q8}
 C {lab_pin.sym} 240 280 0 0 {name=l22 lab=q8}
 C {lab_pin.sym} 280 310 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 280 280 0 1 {name=l24 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 520 280 0 0 {name=Q8_3 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 520 280 0 0 {name=Q8-3 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 540 250 0 1 {name=l25 lab=q8}
 C {lab_pin.sym} 500 280 0 0 {name=l26 lab=q8}
 C {lab_pin.sym} 540 310 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 540 280 0 1 {name=l28 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 780 280 0 0 {name=Q8_4 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 780 280 0 0 {name=Q8-4 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 800 250 0 1 {name=l29 lab=q8}
 C {lab_pin.sym} 760 280 0 0 {name=l30 lab=q8}
 C {lab_pin.sym} 800 310 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 800 280 0 1 {name=l32 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1040 280 0 0 {name=Q8_5 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1040 280 0 0 {name=Q8-5 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1060 250 0 1 {name=l33 lab=q8}
 C {lab_pin.sym} 1020 280 0 0 {name=l34 lab=q8}
 C {lab_pin.sym} 1060 310 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 1060 280 0 1 {name=l36 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1300 280 0 0 {name=Q8_6 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1300 280 0 0 {name=Q8-6 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1320 250 0 1 {name=l37 lab=q8}
 C {lab_pin.sym} 1280 280 0 0 {name=l38 lab=q8}
 C {lab_pin.sym} 1320 310 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1320 280 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1560 280 0 0 {name=Q8_7 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1560 280 0 0 {name=Q8-7 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1580 250 0 1 {name=l41 lab=q8}
 C {lab_pin.sym} 1540 280 0 0 {name=l42 lab=q8}
 C {lab_pin.sym} 1580 310 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1580 280 0 1 {name=l44 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1820 280 0 0 {name=Q8_8 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1820 280 0 0 {name=Q8-8 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1840 250 0 1 {name=l45 lab=q8}
 C {lab_pin.sym} 1800 280 0 0 {name=l46 lab=q8}
 C {lab_pin.sym} 1840 310 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 1840 280 0 1 {name=l48 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 0 440 0 0 {name=Q8_9 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 0 440 0 0 {name=Q8-9 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 410 0 1 {name=l49 lab=q8}
 C {lab_pin.sym} -20 440 0 0 {name=l50 lab=q8}
 C {lab_pin.sym} 20 470 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 20 440 0 1 {name=l52 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 260 440 0 0 {name=Q8_10 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 260 440 0 0 {name=Q8-10 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 280 410 0 1 {name=l53 lab=q8}
 C {lab_pin.sym} 240 440 0 0 {name=l54 lab=q8}
 C {lab_pin.sym} 280 470 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 280 440 0 1 {name=l56 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 520 440 0 0 {name=Q8_11 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 520 440 0 0 {name=Q8-11 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 540 410 0 1 {name=l57 lab=q8}
 C {lab_pin.sym} 500 440 0 0 {name=l58 lab=q8}
 C {lab_pin.sym} 540 470 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 540 440 0 1 {name=l60 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 780 440 0 0 {name=Q8_12 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 780 440 0 0 {name=Q8-12 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 800 410 0 1 {name=l61 lab=q8}
 C {lab_pin.sym} 760 440 0 0 {name=l62 lab=q8}
 C {lab_pin.sym} 800 470 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 800 440 0 1 {name=l64 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1040 440 0 0 {name=Q8_13 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1040 440 0 0 {name=Q8-13 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1060 410 0 1 {name=l65 lab=q8}
 C {lab_pin.sym} 1020 440 0 0 {name=l66 lab=q8}
 C {lab_pin.sym} 1060 470 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 1060 440 0 1 {name=l68 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1300 440 0 0 {name=Q8_14 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1300 440 0 0 {name=Q8-14 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1320 410 0 1 {name=l69 lab=q8}
 C {lab_pin.sym} 1280 440 0 0 {name=l70 lab=q8}
 C {lab_pin.sym} 1320 470 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 1320 440 0 1 {name=l72 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1560 440 0 0 {name=Q8_15 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1560 440 0 0 {name=Q8-15 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1580 410 0 1 {name=l73 lab=q8}
 C {lab_pin.sym} 1540 440 0 0 {name=l74 lab=q8}
 C {lab_pin.sym} 1580 470 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 1580 440 0 1 {name=l76 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1820 440 0 0 {name=Q8_16 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1820 440 0 0 {name=Q8-16 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1840 410 0 1 {name=l77 lab=q8}
 C {lab_pin.sym} 1800 440 0 0 {name=l78 lab=q8}
 C {lab_pin.sym} 1840 470 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 1840 440 0 1 {name=l80 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 0 600 0 0 {name=Q8_17 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 0 600 0 0 {name=Q8-17 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 570 0 1 {name=l81 lab=q8}
 C {lab_pin.sym} -20 600 0 0 {name=l82 lab=q8}
 C {lab_pin.sym} 20 630 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 20 600 0 1 {name=l84 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 260 600 0 0 {name=Q8_18 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 260 600 0 0 {name=Q8-18 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 280 570 0 1 {name=l85 lab=q8}
 C {lab_pin.sym} 240 600 0 0 {name=l86 lab=q8}
 C {lab_pin.sym} 280 630 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 280 600 0 1 {name=l88 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 520 600 0 0 {name=Q8_19 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 520 600 0 0 {name=Q8-19 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 540 570 0 1 {name=l89 lab=q8}
 C {lab_pin.sym} 500 600 0 0 {name=l90 lab=q8}
 C {lab_pin.sym} 540 630 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 540 600 0 1 {name=l92 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 780 600 0 0 {name=Q8_20 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 780 600 0 0 {name=Q8-20 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 800 570 0 1 {name=l93 lab=q8}
 C {lab_pin.sym} 760 600 0 0 {name=l94 lab=q8}
 C {lab_pin.sym} 800 630 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 800 600 0 1 {name=l96 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1040 600 0 0 {name=Q8_21 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1040 600 0 0 {name=Q8-21 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1060 570 0 1 {name=l97 lab=q8}
 C {lab_pin.sym} 1020 600 0 0 {name=l98 lab=q8}
 C {lab_pin.sym} 1060 630 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} 1060 600 0 1 {name=l100 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1300 600 0 0 {name=Q8_22 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1300 600 0 0 {name=Q8-22 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1320 570 0 1 {name=l101 lab=q8}
 C {lab_pin.sym} 1280 600 0 0 {name=l102 lab=q8}
 C {lab_pin.sym} 1320 630 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 1320 600 0 1 {name=l104 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1560 600 0 0 {name=Q8_23 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1560 600 0 0 {name=Q8-23 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1580 570 0 1 {name=l105 lab=q8}
 C {lab_pin.sym} 1540 600 0 0 {name=l106 lab=q8}
 C {lab_pin.sym} 1580 630 0 1 {name=l107 lab=vss}
 C {lab_pin.sym} 1580 600 0 1 {name=l108 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1820 600 0 0 {name=Q8_24 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1820 600 0 0 {name=Q8-24 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1840 570 0 1 {name=l109 lab=q8}
 C {lab_pin.sym} 1800 600 0 0 {name=l110 lab=q8}
 C {lab_pin.sym} 1840 630 0 1 {name=l111 lab=vss}
 C {lab_pin.sym} 1840 600 0 1 {name=l112 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 0 760 0 0 {name=Q8_25 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 0 760 0 0 {name=Q8-25 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 730 0 1 {name=l113 lab=q8}
 C {lab_pin.sym} -20 760 0 0 {name=l114 lab=q8}
 C {lab_pin.sym} 20 790 0 1 {name=l115 lab=vss}
 C {lab_pin.sym} 20 760 0 1 {name=l116 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 260 760 0 0 {name=Q8_26 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 260 760 0 0 {name=Q8-26 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 280 730 0 1 {name=l117 lab=q8}
 C {lab_pin.sym} 240 760 0 0 {name=l118 lab=q8}
 C {lab_pin.sym} 280 790 0 1 {name=l119 lab=vss}
 C {lab_pin.sym} 280 760 0 1 {name=l120 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 520 760 0 0 {name=Q8_27 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 520 760 0 0 {name=Q8-27 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 540 730 0 1 {name=l121 lab=q8}
 C {lab_pin.sym} 500 760 0 0 {name=l122 lab=q8}
 C {lab_pin.sym} 540 790 0 1 {name=l123 lab=vss}
 C {lab_pin.sym} 540 760 0 1 {name=l124 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 780 760 0 0 {name=Q8_28 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 780 760 0 0 {name=Q8-28 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 800 730 0 1 {name=l125 lab=q8}
 C {lab_pin.sym} 760 760 0 0 {name=l126 lab=q8}
 C {lab_pin.sym} 800 790 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 800 760 0 1 {name=l128 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1040 760 0 0 {name=Q8_29 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1040 760 0 0 {name=Q8-29 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1060 730 0 1 {name=l129 lab=q8}
 C {lab_pin.sym} 1020 760 0 0 {name=l130 lab=q8}
 C {lab_pin.sym} 1060 790 0 1 {name=l131 lab=vss}
 C {lab_pin.sym} 1060 760 0 1 {name=l132 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1300 760 0 0 {name=Q8_30 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1300 760 0 0 {name=Q8-30 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1320 730 0 1 {name=l133 lab=q8}
 C {lab_pin.sym} 1280 760 0 0 {name=l134 lab=q8}
 C {lab_pin.sym} 1320 790 0 1 {name=l135 lab=vss}
 C {lab_pin.sym} 1320 760 0 1 {name=l136 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1560 760 0 0 {name=Q8_31 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1560 760 0 0 {name=Q8-31 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1580 730 0 1 {name=l137 lab=q8}
 C {lab_pin.sym} 1540 760 0 0 {name=l138 lab=q8}
 C {lab_pin.sym} 1580 790 0 1 {name=l139 lab=vss}
 C {lab_pin.sym} 1580 760 0 1 {name=l140 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1820 760 0 0 {name=Q8_32 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1820 760 0 0 {name=Q8-32 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1840 730 0 1 {name=l141 lab=q8}
 C {lab_pin.sym} 1800 760 0 0 {name=l142 lab=q8}
 C {lab_pin.sym} 1840 790 0 1 {name=l143 lab=vss}
 C {lab_pin.sym} 1840 760 0 1 {name=l144 lab=vss}
 T {Q_C, 8 units} -40 970 0 0 0.3 0.3 {}
 T {8 units average the per-device mismatch of vbe} -40 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 1040 0 0 {name=QC1 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 0 1040 0 0 {name=QC-1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 1010 0 1 {name=l145 lab=vbe}
 C {lab_pin.sym} -20 1040 0 0 {name=l146 lab=vbe}
 C {lab_pin.sym} 20 1070 0 1 {name=l147 lab=vss}
 C {lab_pin.sym} 20 1040 0 1 {name=l148 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 260 1040 0 0 {name=QC2 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 260 1040 0 0 {name=QC-2 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 280 1010 0 1 {name=l149 lab=vbe}
 C {lab_pin.sym} 240 1040 0 0 {name=l150 lab=vbe}
 C {lab_pin.sym} 280 1070 0 1 {name=l151 lab=vss}
 C {lab_pin.sym} 280 1040 0 1 {name=l152 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 520 1040 0 0 {name=QC3 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 520 1040 0 0 {name=QC-3 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 540 1010 0 1 {name=l153 lab=vbe}
 C {lab_pin.sym} 500 1040 0 0 {name=l154 lab=vbe}
 C {lab_pin.sym} 540 1070 0 1 {name=l155 lab=vss}
 C {lab_pin.sym} 540 1040 0 1 {name=l156 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 780 1040 0 0 {name=QC4 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 780 1040 0 0 {name=QC-4 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 800 1010 0 1 {name=l157 lab=vbe}
 C {lab_pin.sym} 760 1040 0 0 {name=l158 lab=vbe}
 C {lab_pin.sym} 800 1070 0 1 {name=l159 lab=vss}
 C {lab_pin.sym} 800 1040 0 1 {name=l160 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1040 1040 0 0 {name=QC5 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1040 1040 0 0 {name=QC-5 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1060 1010 0 1 {name=l161 lab=vbe}
 C {lab_pin.sym} 1020 1040 0 0 {name=l162 lab=vbe}
 C {lab_pin.sym} 1060 1070 0 1 {name=l163 lab=vss}
 C {lab_pin.sym} 1060 1040 0 1 {name=l164 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1300 1040 0 0 {name=QC6 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1300 1040 0 0 {name=QC-6 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1320 1010 0 1 {name=l165 lab=vbe}
 C {lab_pin.sym} 1280 1040 0 0 {name=l166 lab=vbe}
 C {lab_pin.sym} 1320 1070 0 1 {name=l167 lab=vss}
 C {lab_pin.sym} 1320 1040 0 1 {name=l168 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1560 1040 0 0 {name=QC7 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1560 1040 0 0 {name=QC-7 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1580 1010 0 1 {name=l169 lab=vbe}
 C {lab_pin.sym} 1540 1040 0 0 {name=l170 lab=vbe}
 C {lab_pin.sym} 1580 1070 0 1 {name=l171 lab=vss}
 C {lab_pin.sym} 1580 1040 0 1 {name=l172 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1820 1040 0 0 {name=QC8 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1820 1040 0 0 {name=QC-8 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1840 1010 0 1 {name=l173 lab=vbe}
 C {lab_pin.sym} 1800 1040 0 0 {name=l174 lab=vbe}
 C {lab_pin.sym} 1840 1070 0 1 {name=l175 lab=vss}
