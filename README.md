@@ -123,9 +123,11 @@ make layout-png        # doc/fe_core_layout.png
 The LVS schematic is build/spice/fe_core.spice without its estimated wire loads (the
 cparasitic instances), because the extraction brings its own. The simulated netlist is
 signoff's extraction with the shorted dummies dropped, because zero-bias npn13G2 dummies with
-self-heating stall the operating point. signoff/fe_core.toml judges DRC, LVS and the mirror-loop
-phase margin with this extraction in benches/loop_drawn.sp, which shares benches/loop.inc with
-the schematic bench.
+self-heating stall the operating point. Its npn13G2 units are named by the net on their base
+(Q1-n, Q8-n, QC-n), as in the schematic. signoff/fe_core.toml judges DRC, LVS and the
+mirror-loop phase margin with this extraction in benches/loop_drawn.sp, which shares
+benches/loop.inc with the sensor's bench. signoff/husotherm.toml gives fe_core its layout, so
+every bench of the sensor, the whole-circuit runs included, simulates the extracted core.
 
 In the same CI run, `signoff run signoff/fe_core.toml` ended SIGNOFF PASS: no DRC
 violation, LVS matched 142 devices and 10 ports, 1,966 fF of extracted wiring capacitance, and

@@ -187,8 +187,9 @@ The extracted fe_core kept its zero-bias npn13G2 dummies, and with self-heating 
 point failed with 'temperature limiting function received NaN'. The simulated extraction now
 drops every device whose terminals are all on one net, which carries no current. At fast_hot
 each npn13G2 thermal node must also start at zero rise, and signoff rewrites a drawn cell's
-inner node xcore.xN.t into xcore.xN_t, which does not exist, so the extracted npn13G2 instances
-are renamed Xq-N before the bench sets their thermal nodes.
+inner node xcore.xN.t into xcore.xN_t, which does not exist. The npn13G2 units are therefore
+named with a dash, Q1-n, Q8-n and QC-n, in the schematic, and the extracted instances get the
+same names from the net on their base, so one nodeset line serves both netlists.
 
 ## Wire loads of the schematic were far too small
 
