@@ -13,12 +13,12 @@ C {ipin.sym} -400 -680 0 0 {name=p5 lab=inn}
 C {opin.sym} -400 -650 0 0 {name=p6 lab=out}
 T {Keep Cc at the smallest value that holds 60 deg in both bit states of the first integrator,
 because the summing-node error during each ramp grows with it.} 0 -800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=M1 l=8u w=2u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=M1 l=8u w=2u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -370 0 1 {name=l1 lab=tail}
 C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 20 -430 0 1 {name=l3 lab=vdda}
 C {lab_pin.sym} 20 -400 0 1 {name=l4 lab=vdda}
-T {four bias units, 0.5 uA tail} 40 -360 0 0 0.15 0.15 {}
+T {three bias units, 0.375 uA tail} 40 -360 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -400 0 0 {name=M2 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -370 0 1 {name=l5 lab=x}
 C {lab_pin.sym} 280 -400 0 0 {name=l6 lab=inp}
@@ -48,17 +48,17 @@ C {lab_pin.sym} 1520 -430 0 1 {name=l21 lab=out}
 C {lab_pin.sym} 1480 -400 0 0 {name=l22 lab=x}
 C {lab_pin.sym} 1520 -370 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 1520 -400 0 1 {name=l24 lab=vss}
-T {weak inversion for gm at 0.5 uA} 1540 -360 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -150 0 0 {name=M7 l=8u w=2u ng=1 m=10 model=sg13_hv_pmos spiceprefix=X}
+T {weak inversion, gm from what I_CTAT leaves of M7} 1540 -360 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -150 0 0 {name=M7 l=8u w=2u ng=1 m=11 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -120 0 1 {name=l25 lab=out}
 C {lab_pin.sym} -20 -150 0 0 {name=l26 lab=vbp}
 C {lab_pin.sym} 20 -180 0 1 {name=l27 lab=vdda}
 C {lab_pin.sym} 20 -150 0 1 {name=l28 lab=vdda}
-T {ten units, 1.07 uA at -20 C, above I_CTAT there} 40 -110 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 300 -150 0 0 {name=C1 model=cap_cmim w=10.5u l=10.5u m=1 spiceprefix=X}
+T {eleven units, 1.16 uA at -20 C, so M6 keeps about a quarter while bit 1 draws I_CTAT} 40 -110 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 300 -150 0 0 {name=C1 model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -180 0 0 {name=l29 lab=z}
 C {lab_pin.sym} 300 -120 0 0 {name=l30 lab=out}
-T {Cc 0.17 pF} 340 -110 0 0 0.15 0.15 {}
+T {Cc 0.2 pF} 340 -110 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 600 -150 0 0 {name=R1 w=0.5u l=585u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -180 0 0 {name=l31 lab=z}
 C {lab_pin.sym} 600 -120 0 0 {name=l32 lab=x}
