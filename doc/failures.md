@@ -272,12 +272,16 @@ flip near a third of I_PTAT. Every start then failed, at tt too, and the mirror 
 
 ## First integrator had 36 deg of phase margin at slow MOS with fast passives
 
-At ss MOS with bcs resistors and capacitors, -20 C and 2.97 V (make crossings), OTA1's loop
-gain had 36.4 deg of phase margin, against 58 to 74 deg at the other crossings. The slow
-second stage raises 1/gm2 while the bcs rppd lowers R_z. R_z alone does not mend it: at that
-crossing the bit-1 margin was 27 deg with R_z at 400 um of rppd, 36 deg at 585 um and 30 deg
-at 900 um, and 900 um cut the tt margin to 22 deg. The low margin is in bit 1, where the CTAT
-follower's drain sits on the summing node, and its cause is not found yet. Not mended yet.
+In bit 1, OTA1's output sources I_CTAT through C1, and that current comes from the PMOS output
+source M7, so the gain device M6 keeps only what is left. At ss MOS with bcs passives, -20 C and
+2.97 V, M7's 10 units gave 1.056 uA against 0.891 uA of I_CTAT, so M6 was left with 0.165 uA
+and 5.3 uS (32.6 uS in bit 0), and the second pole fell below the crossover (36.4 deg, bench
+ota1). With a diagnostic source restoring M6's current and the follower still on the summing
+node, bit 1 had 80 deg, so capacitance was not the cause. R_z could not help, because 1/gm2
+differed ninefold between the bits (27, 36 and 30 deg at 400, 585 and 900 um of rppd). One bias
+unit moved from the tail to M7 (3 and 11 units, still 14 in all) and Cc rose from 0.17 to
+0.20 pF. The ota1 bench (schematic) then gave 62.5 deg at that crossing and 85 to 91 deg at the
+other six corners, with OTA1's supply current unchanged.
 
 ## A looser truncation tolerance did not shorten the whole-circuit run
 
