@@ -8,6 +8,10 @@
 * Start power-down nodes at a solvable operating point
 .option rshunt=1e12
 
+* Solve with KLU, which takes the same timepoints about 9 % faster here; no deck that
+* includes this file runs .noise, which KLU breaks
+.option klu
+
 * Supplies, with vdda ramped so that the operating point starts from a dead sensor
 vvdda vdda 0 pwl(0 0 1u {vdd})
 vvddd vddd 0 {vddd}

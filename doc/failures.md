@@ -283,9 +283,30 @@ unit moved from the tail to M7 (3 and 11 units, still 14 in all) and Cc rose fro
 0.20 pF. The ota1 bench (schematic) then gave 62.5 deg at that crossing and 85 to 91 deg at the
 other six corners, with OTA1's supply current unchanged.
 
-## A looser truncation tolerance did not shorten the whole-circuit run
+## The decoded early result cannot judge a looser tolerance
 
-On the first 66 us of the early deck at tt, trtol = 40 gave exactly the same 18,333 timepoints
-and CPU time as the default of 7. About 95 timepoints fall in the 10 ns after each rising clock
-edge and 124 after each falling edge, at steps near 0.1 ns, so the step is set by the switching
-cascade itself and not by the truncation error estimate.
+An earlier trial with trtol = 40 gave exactly the same timepoints as the default of 7. The
+reason is in ngspice itself: with any XSPICE device in the circuit (the co-simulated logic and
+its bridges), it lowers trtol to 1 for the whole run unless `set xtrtol` overrides it. Every
+whole-circuit run therefore works at a truncation tolerance seven times tighter than the block
+benches, which have no XSPICE device.
+
+On 20 us of the early deck at tt, xtrtol = 7 cut the CPU time from 70 to 40 s (7,019 against
+12,335 accepted timepoints), xtrtol = 3 to 49 s, trap integration with xtrtol = 7 to 33 s, and
+KLU alone to 64 s with the same timepoints. Raising itl4 to 30 or 100 changed nothing, and
+chgtol = 1e-16 raised the CPU time to 156 s. The whole early deck with xtrtol = 7 (schematic
+core, circuit of 3dafe0d) decoded 1747, -1299 and 7196 at tt, slow_cold and fast_hot, against
+1734, -1301 and 7188 at the tight setting, and with a 50 ns step as well 1742, -1306 and 7173.
+
+The tight setting moves as much on its own. With the extracted core (circuit of cd6bfe5) the
+tight early deck decoded 1767 at tt and 7191 at fast_hot. Holding the step to 9.9 ns instead of
+10 ns gave 1760 and 7183, and a 5 ns print step gave 1752 at tt. A 256-bit sinc2 window of a
+second-order modulator keeps a quantization error of a few codes that depends on the exact
+bitstream, and a change far below the tolerance of either setting gives another bitstream. The
+3-code test can't separate a looser setting from that, so no looser setting was adopted: the
+whole-circuit runs stay at reltol 1e-4, trtol 1 and a 10 ns step. They now solve with KLU,
+which is no tolerance: the whole early deck at tt took 1,122 s of CPU with KLU (207,061
+timepoints, decoding 1749) against 1,226 s with the default solver (207,649 timepoints,
+1767), on a machine running four to seven other simulations. The KLU run also carried the
+mended OTA1.
+
