@@ -24,11 +24,14 @@ vmeter ictat ictat_source dc 0
 
 * Modulator around both current outputs: steering, OTA1 with C1, dumper
 * The inductor closes OTA1's DC loop and leaves C1 alone in the loop at every probed
-* frequency, since C1 by itself leaves the operating point undefined.
+* frequency, since C1 by itself leaves the operating point undefined. When the operating point
+* comes from the power-up transient below, the inductor cannot build its current, so rfb
+* carries it, with v1 up to 0.16 V from sum. rfb moves the phase margin by less than 0.01 deg.
 xsteer vdda 0 bs bs_b en_b iptat ictat sum dump v1 dac_steer
 xota1 vdda 0 vbp vcm sum v1 ota_miller
 xc1 sum v1 cap_cmim w=40u l=40u m=1
 lfb v1 sum 1e12
+rfb v1 sum 200k
 xdump vdda 0 vbp vcm dump dump dumper
 xccm vcm 0 cap_cmim w=40u l=40u m=1
 
@@ -45,9 +48,10 @@ rbit_b bit_b_source bs_b 2k
 * Start from the running state at each corner
 * Guess every node from its settled value for the corner, picked by the logic supply,
 * which is 1.08 V at -20 C and 1.32 V at 110 C at every corner and crossing. Nodes near vdda
-* are guessed from vdda. A guess from another corner can land the operating point in the
-* zero-current state. Each npn13G2 thermal node starts at zero rise, or its self-heating
-* model can return NaN at 110 C.
+* are guessed from vdda. The OTA tail at 110 C follows both vdda and V_REF, so its guess is a
+* line through the settled values at 2.97 V and 3.63 V. A guess from another corner can land
+* the operating point in the zero-current state. Each npn13G2 thermal node starts at zero
+* rise, or its self-heating model can return NaN at 110 C.
 .param cold = {vddd < 1.15}
 .param hot = {vddd > 1.25}
 .nodeset v(vgn)={cold ? 1.503 : hot ? 1.039 : 1.327}
@@ -69,7 +73,7 @@ rbit_b bit_b_source bs_b 2k
 + v(xbias.qm)={cold ? 0.686 : hot ? 0.479 : 0.611}
 + v(xbias.qcn)={cold ? 0.686 : hot ? 0.479 : 0.611}
 + v(xbias.vbn)={cold ? 0.722 : hot ? 0.561 : 0.655}
-+ v(xota.tail)={vdd - (cold ? 0.621 : hot ? 1.600 : 1.046)}
++ v(xota.tail)={cold ? vdd - 0.621 : hot ? 1.130 + 0.248*vdd : vdd - 1.046}
 + v(xota.na)={cold ? 0.774 : hot ? 0.642 : 0.717}
 + v(vbp)={vdd - (cold ? 0.899 : hot ? 0.748 : 0.833)}
 + v(vcm)={cold ? 1.371 : hot ? 0.957 : 1.223}
@@ -112,13 +116,21 @@ rbit_b bit_b_source bs_b 2k
 
 .control
 set num_threads=1
-save v(rctat) vinject#branch v(vbe) v(sense) v(ictat) v(vcm) v(xctat.y) v(vdda)
+save v(rctat) vinject#branch v(vbe) v(sense) v(ictat) v(vcm) v(sum) v(xctat.y) v(vdda)
 + v(xcore.rtop) v(xcore.q8) vmeter#branch vcell_ctat#branch
+
+* Fall back on a power-up where Newton fails
+* With typical or slow npn13G2 at 110 C, Newton never converges from these guesses, not even
+* from the settled values, and gmin or source stepping end in the zero-current state. So skip
+* both, and let the transient operating point ramp the supplies over 20 us and run to 150 us,
+* while the start-up branch starts the front end. Every analysis below repeats it.
+optran 1 0 0 10n 150u 20u
 
 * Follower's drain on sum
 op
 let ptat_op = op1.v(xcore.rtop) - op1.v(xcore.q8)
 let ictat_op = op1.vmeter#branch
+let sum_offset = op1.v(sum) - op1.v(vcm)
 let offset_op = (op1.v(vbe) - op1.v(rctat))*1e3
 let vds_op = op1.v(ictat) - op1.v(rctat)
 let ictat_ua = ictat_op*1e6
@@ -135,7 +147,7 @@ echo "follower_vds_v = $&vds_op"
 let amplifier_ua = op1.vcell_ctat#branch*1e6
 echo "amplifier_idd_ua = $&amplifier_ua"
 
-* Refuse a zero-current operating point, whose loop gain means nothing
+* Refuse a zero-current or unsettled operating point, whose loop gain means nothing
 let live = 1
 if ptat_op < 0.02
   let live = 0
@@ -145,6 +157,10 @@ if ictat_op < 0.2e-6
 end
 if live = 0
   echo "Error: the front end or the CTAT source sits in its zero-current state"
+end
+if abs(sum_offset) > 0.01
+  let live = 0
+  echo "Error: sum sits $&sum_offset V from vcm, so OTA1 has not settled"
 end
 
 * Inject voltage, then current
@@ -189,6 +205,7 @@ alter vbit_b dc=$&supply
 op
 let ptat_op = op2.v(xcore.rtop) - op2.v(xcore.q8)
 let ictat_op = op2.vmeter#branch
+let sum_offset = op2.v(sum) - op2.v(vcm)
 let offset_op = (op2.v(vbe) - op2.v(rctat))*1e3
 let vds_op = op2.v(ictat) - op2.v(rctat)
 let ictat_ua = ictat_op*1e6
@@ -203,7 +220,7 @@ echo "ictat_ua = $&ictat_ua"
 echo "offset_mv = $&offset_op"
 echo "follower_vds_v = $&vds_op"
 
-* Refuse a zero-current operating point, whose loop gain means nothing
+* Refuse a zero-current or unsettled operating point, whose loop gain means nothing
 let live = 1
 if ptat_op < 0.02
   let live = 0
@@ -213,6 +230,10 @@ if ictat_op < 0.2e-6
 end
 if live = 0
   echo "Error: the front end or the CTAT source sits in its zero-current state"
+end
+if abs(sum_offset) > 0.01
+  let live = 0
+  echo "Error: sum sits $&sum_offset V from vcm, so OTA1 has not settled"
 end
 
 * Inject voltage, then current

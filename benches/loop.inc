@@ -33,9 +33,10 @@ xdump vdda dump_gate ictat 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
 * Start from the running state at each corner
 * Guess every node from its settled start-up value, picked by the corner's logic supply,
 * which is 1.08 V at -20 C and 1.32 V at 110 C at every corner and crossing. Nodes near vdda
-* are guessed from vdda. A guess from another corner can land the operating point in the
-* zero-current state. Each npn13G2 thermal node starts at zero rise, or its self-heating
-* model can return NaN at 110 C.
+* are guessed from vdda. The OTA tail at 110 C follows both vdda and V_REF, so its guess is a
+* line through the settled values at 2.97 V and 3.63 V. A guess from another corner can land
+* the operating point in the zero-current state. Each npn13G2 thermal node starts at zero
+* rise, or its self-heating model can return NaN at 110 C.
 .param cold = {vddd < 1.15}
 .param hot = {vddd > 1.25}
 .nodeset v(vgn)={cold ? 1.503 : hot ? 1.039 : 1.327}
@@ -57,7 +58,7 @@ xdump vdda dump_gate ictat 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
 + v(xbias.qm)={cold ? 0.686 : hot ? 0.479 : 0.611}
 + v(xbias.qcn)={cold ? 0.686 : hot ? 0.479 : 0.611}
 + v(xbias.vbn)={cold ? 0.722 : hot ? 0.561 : 0.655}
-+ v(xota.tail)={vdd - (cold ? 0.621 : hot ? 1.600 : 1.046)}
++ v(xota.tail)={cold ? vdd - 0.621 : hot ? 1.130 + 0.248*vdd : vdd - 1.046}
 + v(xota.na)={cold ? 0.774 : hot ? 0.642 : 0.717}
 + v(vbp)={vdd - (cold ? 0.899 : hot ? 0.748 : 0.833)}
 + v(vcm)={cold ? 1.371 : hot ? 0.957 : 1.223}
@@ -97,14 +98,25 @@ xdump vdda dump_gate ictat 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
 
 .control
 set num_threads=1
-save v(vgn_ota) vinject#branch v(vgn) v(d2) v(xcore.rtop) v(xcore.q8)
+save v(vgn_ota) vinject#branch v(vgn) v(d2) v(vref_filtered) v(xcore.rtop) v(xcore.q8)
+
+* Fall back on a power-up where Newton fails
+* With typical or slow npn13G2 at 110 C, Newton never converges from these guesses, not even
+* from the settled values, and gmin or source stepping end in the zero-current state. So skip
+* both, and let the transient operating point ramp the supplies over 20 us and run to 150 us,
+* while the start-up branch starts the loop. Every analysis below repeats it.
+optran 1 0 0 10n 150u 20u
 op
 
-* Refuse a zero-current operating point, whose loop gain means nothing
+* Refuse a zero-current or unsettled operating point, whose loop gain means nothing
 let ptat_op = v(xcore.rtop) - v(xcore.q8)
+let d2_offset = v(d2) - v(vref_filtered)
 echo "operating point: vgn $&v(vgn) V, d2 $&v(d2) V, across R_PTAT $&ptat_op V"
 if ptat_op < 0.02
   echo "Error: the front end sits in its zero-current state"
+end
+if abs(d2_offset) > 0.01
+  echo "Error: d2 sits $&d2_offset V from V_REF, so the loop has not settled"
 end
 
 * Inject voltage, then current
