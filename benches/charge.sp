@@ -68,7 +68,7 @@ rbit_b bit_b_source bs_b 2k
 + v(xfe.xbias.qm)={cold ? 0.686 : hot ? 0.479 : 0.611}
 + v(xfe.xbias.qcn)={cold ? 0.686 : hot ? 0.479 : 0.611}
 + v(xfe.xbias.vbn)={cold ? 0.722 : hot ? 0.561 : 0.655}
-+ v(xfe.xota.tail)={vdd - (cold ? 0.621 : hot ? 1.600 : 1.046)}
++ v(xfe.xota.tail)={cold ? vdd - 0.621 : hot ? 1.130 + 0.248*vdd : vdd - 1.046}
 + v(xfe.xota.na)={cold ? 0.774 : hot ? 0.642 : 0.717}
 + v(vbp)={vdd - (cold ? 0.899 : hot ? 0.748 : 0.833)}
 + v(vcm)={cold ? 1.371 : hot ? 0.957 : 1.223}

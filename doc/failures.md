@@ -310,3 +310,18 @@ timepoints, decoding 1749) against 1,226 s with the default solver (207,649 time
 1767), on a machine running four to seven other simulations. The KLU run also carried the
 mended OTA1.
 
+## Loop and CTAT benches found no operating point at the hot crossings
+
+At 110 C and 2.97 V the guess for fe_ota's tail (vdda less 1.6 V, fitted at 3.63 V) was 0.5 V
+low, and Newton ended in NaN from the npn13G2 self-heating model. The tail follows V_REF as
+well as vdda, so its guess is now a line in vdda through the settled values at both supply
+ends (the charge bench takes the same line). With slow npn13G2 at 110 C, Newton in ngspice 45
+does not converge even from the exact settled values, and gmin or source stepping end in the
+zero-current state; a single diode-connected npn13G2 at 0.1 uA fails the same way from 80 C
+up. Both benches now fall back on a 150 us power-up transient with a 20 us supply ramp, and a
+200 kOhm resistor across OTA1's 1e12 H inductor lets the ctat bench settle there. That
+operating point matched a DC temperature sweep within 2.4 uV at the summing node, and the loop
+and ctat benches read 65.7 and 65.2 deg there (schematic cells around the extracted core).
+Both benches now also refuse an operating point where d2 or the summing node sits more than
+10 mV from its reference.
+
