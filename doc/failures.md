@@ -325,3 +325,15 @@ and ctat benches read 65.7 and 65.2 deg there (schematic cells around the extrac
 Both benches now also refuse an operating point where d2 or the summing node sits more than
 10 mV from its reference.
 
+## Start-up failed with the extracted core in the sensor's benches
+
+With fe_core's layout key in the sensor's configuration, every bench simulated the extracted
+core (CI run of 34176e7). The cold start then took 71.4 us at tt against 50 (44.1 and 46.6 us
+at slow_cold and fast_hot), 14 of the 20 mismatch samples did not start at -20 C, and the loop
+took 124, 128 and 82 us to recover after the kicks at tt, slow_cold and fast_hot. The extraction
+puts about 335 fF on vgn, 149 fF on vgp and 72 fF on d2, against wire loads of 10, 10 and 5 fF
+in the schematic, and the one-shot start-up was sized for the lighter nodes. The layout key was
+taken out again, so the sensor's benches simulate the schematic core until the start-up is
+mended for the drawn one. The same run's whole-circuit figures with the extracted core were
+9.34 uA of active current, early codes 1755, -1304 and 7193, and a report code of 1744.
+
