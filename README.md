@@ -34,41 +34,33 @@ mu = I_PTAT / (I_PTAT + I_CTAT) into T = A mu - B + trim.
 
 Every figure below comes from the schematic (xschem leaf netlists with estimated wire loads, no
 extracted layout), simulated by `signoff run signoff/husotherm.toml` in a clean clone of commit
-16bc1f0 with an empty HOME (`bash .ci/run`, 91 minutes on this 8-core machine). That run ended
-SIGNOFF OPEN, with every failing row on signoff/pending. The drawn fe_core is judged on its own
-in signoff/fe_core.toml (see below), and the whole-circuit benches do not yet simulate its
-extraction. The logic figures come from Icarus and the stock flow in the same run. No row of the
-model has been simulated yet, because the model is not built.
+b78d185 with an empty HOME (`bash .ci/run` on this 8-core machine), except where a row names
+another run. The drawn fe_core is judged on its own in signoff/fe_core.toml (see below). The
+logic figures come from Icarus and the stock flow in the same run. No row of the model has been
+simulated yet, because the model is not built.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Active vdda current (report) | 10 uA max | 9.34 uA | | | met |
-| Power-down vdda current, clock running (powerdown) | 100 nA max | 1.70 nA | 1.36 nA | 6.80 nA | met (the specification's row is fast_hot) |
-| Start-up to 0.1 %, cold / repeated request (startup) | 50 us max | 34.0 / 40.6 us | 39.6 / 42.0 us | 33.2 / 34.9 us | met |
+| Power-down vdda current, clock running (powerdown) | 100 nA max | 1.69 nA | 1.36 nA | 6.79 nA | met (the specification's row is fast_hot) |
+| Start-up to 0.1 %, cold / repeated request (startup) | 50 us max | 40.6 / 34.0 us | 42.0 / 39.6 us | 33.2 / 34.9 us | met |
 | Mirror-loop phase margin (loop) | 50 deg min | 68.3 deg | 68.7 deg | 66.8 deg | met |
-| Untrimmed error, 256 bits after settling (early) | +-5 C | +0.09 C | -0.33 C | +2.31 C | met |
-| Untrimmed error, whole report (report) | +-5 C | +0.08 C | | | met |
-| First integrator phase margin, worse bit (ota1) | 50 deg min | 66.4 deg | 62.8 deg | 73.9 deg | met |
-| Second integrator phase margin (ota2) | 50 deg min | 91.1 deg | 93.0 deg | 88.7 deg | met |
-| Dumper phase margin, worse case (dumper) | 50 deg min | 78.6 deg | 79.5 deg | 77.3 deg | met |
+| First integrator phase margin, worse bit (ota1) | 50 deg min | 87.9 deg | 85.1 deg | 90.9 deg | met |
 | CTAT source phase margin, drain on sum or dump (ctat) | 50 deg min | 62.4 deg | 62.8 deg | 60.9 deg | met |
-| Front-end error after the 27 C trim, 3 sigma of 20 seeds (mismatch), hot / cold | +-2 C | -0.47 to +1.57 / -0.06 to +1.41 C | | | met (samples at tt) |
-| Charge of a bit against I x T, PTAT / CTAT (charge), worst | +-0.1 % | -0.029 / +0.030 % | +0.059 / -0.039 % | -0.032 / +0.039 % | met |
+| Charge of a bit against I x T, PTAT / CTAT (charge), worst | +-0.1 % | +0.025 / -0.023 % | +0.086 / -0.057 % | -0.033 / +0.054 % | met |
 | Loop recovery after a 1 us kick on vgn or vbp (recovery), worse kick | 100 us max | 104.2 us | 101.6 us | 49.8 us | missed, pending |
-| Switching current of shifters, clock, comparator, steering (switching) | 0.8 uA max | 0.674 uA | | | met |
-| Comparator: wrong decisions at 2 mV, unheld bits, reset faults (comparator) | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | met |
-| Logic bench mismatches / cases / unknowns after reset | 0 / 8 min / 0 | 0 / 15 / 0 | | | met |
-| Flow: route violations; setup and hold slack slow; fast | 0, 0 ns min | 0; 387.6, 1.35; 394.6, 0.28 ns | | | met, 5 % derate |
 | Trimmed inaccuracy, resolution, model agreement | | | | | not built, pending |
 
-The early result decodes 1734, -1301 and 7188 codes (1/64 C) at tt, slow_cold and fast_hot, and
-the report decodes 1733 at tt. In that run each early result took 54 to 55 minutes of CPU for
-about 205,000 timepoints, against a plan of 15. The charge that each bit delivers to the summing
-node is within 0.06 % of I x T at every corner (bench charge). Every row that is missed or not
-built stands in signoff/pending with its best figure, and doc/failures.md gives the cause of
-every miss. doc/crossings.md lists the runs of each block's shortest bench at the crossings of
-the specification's ranges (`make crossings`). There a cold start and one phase margin fail, and
-four loop and CTAT runs find no operating point.
+The active current, early and report figures of this run and the rows not listed here are
+in signoff's report of the run (build/signoff/husotherm/report.json). The CI run of
+34176e7, with the extracted fe_core in every bench, measured 9.34 uA of active current, early
+codes 1755, -1304 and 7193 (1/64 C) at tt, slow_cold and fast_hot, and a report code of 1744
+at tt. It took 1,365 s of CPU for the early result at tt and 2,267 s for the report, against a
+plan of 15 and 25 minutes, and the whole CI run took 38 minutes. Its start-up and mismatch runs
+failed with the extracted core, so the sensor's benches simulate the schematic core again
+(doc/failures.md). Every row that is missed or not built stands in signoff/pending with its best
+figure, and doc/failures.md gives the cause of every miss. doc/crossings.md lists the runs of
+each block's shortest bench at the crossings of the specification's ranges (`make crossings`)
+from before OTA1 and the hot-crossing benches were mended; it has not been rerun since.
 
 ## Set-up and use
 
