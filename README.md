@@ -50,8 +50,9 @@ simulated yet, because the model is not built.
 | Loop recovery after a 1 us kick on vgn or vbp (recovery), worse kick | 100 us max | 104.2 us | 101.6 us | 49.8 us | missed, pending |
 | Trimmed inaccuracy, resolution, model agreement | | | | | not built, pending |
 
-The active current, early and report figures of this run and the rows not listed here are
-in signoff's report of the run (build/signoff/husotherm/report.json). The CI run of
+In this run the early result decoded 1737, -1309 and 7201 codes (1/64 C) at tt, slow_cold and
+fast_hot, in 1,088, 1,032 and 1,047 s of CPU. The active current and report figures of this run
+and the rows not listed here are in signoff's report of the run (build/signoff/husotherm/report.json). The CI run of
 34176e7, with the extracted fe_core in every bench, measured 9.34 uA of active current, early
 codes 1755, -1304 and 7193 (1/64 C) at tt, slow_cold and fast_hot, and a report code of 1744
 at tt. It took 1,365 s of CPU for the early result at tt and 2,267 s for the report, against a
