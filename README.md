@@ -51,8 +51,9 @@ simulated yet, because the model is not built.
 | Trimmed inaccuracy, resolution, model agreement | | | | | not built, pending |
 
 In this run the early result decoded 1737, -1309 and 7201 codes (1/64 C) at tt, slow_cold and
-fast_hot, in 1,088, 1,032 and 1,047 s of CPU. The active current and report figures of this run
-and the rows not listed here are in signoff's report of the run (build/signoff/husotherm/report.json). The CI run of
+fast_hot, in 1,088, 1,032 and 1,047 s of CPU. The report decoded 1737 at tt in 1,994 s of CPU,
+with 9.33 uA of active current, and the whole CI run took 34 minutes. The rows not listed here
+are in signoff's report of that run (build/signoff/husotherm/report.json). The CI run of
 34176e7, with the extracted fe_core in every bench, measured 9.34 uA of active current, early
 codes 1755, -1304 and 7193 (1/64 C) at tt, slow_cold and fast_hot, and a report code of 1744
 at tt. It took 1,365 s of CPU for the early result at tt and 2,267 s for the report, against a
