@@ -68,12 +68,14 @@ C {lab_pin.sym} 800 250 0 1 {name=l33 lab=md}
 C {lab_pin.sym} 760 280 0 0 {name=l34 lab=en}
 C {lab_pin.sym} 800 310 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 800 280 0 1 {name=l36 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 280 0 0 {name=MIP l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 280 0 0 {name=MIP l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {strong, so a re-arm presets d2 soon after MS1 turns on} 1020 325 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1060 250 0 1 {name=l37 lab=vdda}
 C {lab_pin.sym} 1020 280 0 0 {name=l38 lab=x}
 C {lab_pin.sym} 1060 310 0 1 {name=l39 lab=xb}
 C {lab_pin.sym} 1060 280 0 1 {name=l40 lab=vdda}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 280 0 0 {name=MIN l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 280 0 0 {name=MIN l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {weak, threshold 1.9 to 2.6 V over the corners} 1280 325 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1320 250 0 1 {name=l41 lab=xb}
 C {lab_pin.sym} 1280 280 0 0 {name=l42 lab=x}
 C {lab_pin.sym} 1320 310 0 1 {name=l43 lab=vss}
@@ -121,6 +123,10 @@ C {lab_pin.sym} 280 530 0 1 {name=l49 lab=s1}
 C {lab_pin.sym} 240 560 0 0 {name=l50 lab=en_b}
 C {lab_pin.sym} 280 590 0 1 {name=l51 lab=vgn}
 C {lab_pin.sym} 280 560 0 1 {name=l52 lab=vdda}
+C {sg13g2_pr/cap_cmim.sym} 560 560 0 0 {name=CK model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+T {1 pF. When the latch flips, xb falls by vdda and takes off vgn the overshoot that the source built up while vbp lagged} 540 605 0 0 0.15 0.15 {}
+C {lab_pin.sym} 560 530 0 1 {name=l107 lab=vgn}
+C {lab_pin.sym} 560 590 0 1 {name=l108 lab=xb}
 T {d2 preset} -40 770 0 0 0.3 0.3 {}
 T {d2 follows V_REF from enable until the latch flips} -40 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 840 0 0 {name=MSD1 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
