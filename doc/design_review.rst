@@ -140,6 +140,9 @@ of the CTAT source that it led to.
      - The start-up re-arms. A weak sink mirrored from a diode stack, which flows only while
        the sensor is enabled, pulls the latch node x low whenever the replica current in MK
        falls below 5 to 9 % of its running value, and the start-up sequence runs again.
+       A 1 pF capacitor from the latch's xb to vgn takes the start-up source's overshoot off
+       vgn when the latch flips, and the latch's threshold sits near the source's turn-on, so
+       that a re-arm flips it fully and presets d2.
      - Bench recovery, a 1 us kick on vgn and on vbp through 10 kOhm at every corner
        (loop_recovery, a row of the project's own).
    * - R16
@@ -148,8 +151,10 @@ of the CTAT source that it led to.
      - serious
      - The amplifier's input pair and load are sized for sigma(V_os) near 0.8 mV, with the
        sigma written beside each device, and its systematic offset stays below 0.3 mV.
-     - Bench mismatch, 20 fixed seeds at every corner (mismatch_trimmed_hot,
-       mismatch_trimmed_cold); the model (not built yet, listed in signoff/pending).
+     - Bench mismatch, 20 fixed seeds at tt (mismatch_trimmed_hot, mismatch_trimmed_cold)
+       and at slow_cold and fast_hot (mismatch_trimmed_hot_corners,
+       mismatch_trimmed_cold_corners, rows of the project's own, each missed at one corner
+       and listed in signoff/pending); the model (not built yet, listed in signoff/pending).
    * - R17
      - A single-stage amplifier cannot reach the follower's gate, near 1.50 V at slow_cold,
        from a PMOS tail whose inputs sit at vbe, so I_CTAT would come out 20 % low.

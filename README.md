@@ -120,10 +120,9 @@ signoff's extraction with the shorted dummies dropped, because zero-bias npn13G2
 self-heating stall the operating point. Its npn13G2 units are named by the net on their base
 (Q1-n, Q8-n, QC-n), as in the schematic. signoff/fe_core.toml judges DRC, LVS and the
 mirror-loop phase margin with this extraction in benches/loop_drawn.sp, which shares
-benches/loop.inc with the sensor's bench. signoff/husotherm.toml does not give fe_core its
-layout yet: with the extracted core in the sensor's benches, the cold start took 71.4 us at tt
-and most mismatch samples did not start at -20 C (CI run of 34176e7, doc/failures.md), so the
-sensor's benches still simulate the schematic core.
+benches/loop.inc with the sensor's bench. signoff/husotherm.toml gives fe_core its layout
+too, so every bench of the sensor simulates the extracted core in place of the schematic with
+its estimated wire loads.
 
 In the same CI run, `signoff run signoff/fe_core.toml` ended SIGNOFF PASS: no DRC
 violation, LVS matched 142 devices and 10 ports, 1,966 fF of extracted wiring capacitance, and

@@ -265,10 +265,23 @@ At the crossing of the slow corner with the highest supply (make crossings), the
 started from cold, the one-shot flipped at 4 us, and the loop then settled with the replica N3
 and MK running while the core carried no PTAT current. The one-shot stays latched, and the
 re-arm watches MK, so it never fires. A repeated request at the same crossing settled in 70 us.
-Not mended yet. One trial moved the one-shot's detector MK from 12 bias units on vbp to two
-signal units on vgp, so that it sees the core's current, with MD lengthened to 420 um for a
-flip near a third of I_PTAT. Every start then failed, at tt too, and the mirror loop lost 6 to
-9 deg to the extra load on vgp, so the trial was dropped.
+One trial moved the one-shot's detector MK from 12 bias units on vbp to two signal units on
+vgp, so that it sees the core's current, with MD lengthened to 420 um for a flip near a third
+of I_PTAT. Every start then failed, at tt too, and the mirror loop lost 6 to 9 deg to the extra
+load on vgp, so the trial was dropped.
+
+Cause: the start-up source keeps raising vgn while N3 discharges about 3 pF of bias gates on
+vbp, so by the time MK reaches the latch threshold vgn stands about 0.3 V above its settled
+value. d2 is then left above V_REF, the OTA drives the loop towards the zero-current state, and
+each re-arm takes the latch node x only to mid-rail, where the weak latch does not flip back and
+the d2 preset never engages. The same cause made the extracted core start slowly (next entry).
+
+Fix (fe_startup): a 1 pF cap_cmim CK from xb to vgn, so that when the latch flips, xb falls by
+vdda and takes the overshoot off vgn; the latch's pull-up MIP made strong (2/0.5 um) and its
+pull-down MIN weak (0.5/4 um), so its threshold sits near the source's turn-on and a re-arm
+flips it fully and presets d2. The recovery bench now also starts every npn13G2 thermal node at
+zero rise, as the loop bench does, because its power-down operating point could fail at -20 C
+without it.
 
 ## First integrator had 36 deg of phase margin at slow MOS with fast passives
 
@@ -337,3 +350,20 @@ taken out again, so the sensor's benches simulate the schematic core until the s
 mended for the drawn one. The same run's whole-circuit figures with the extracted core were
 9.34 uA of active current, early codes 1755, -1304 and 7193, and a report code of 1744.
 
+
+Fix: the kick capacitor and the latch threshold of the previous entry. With the extracted core
+in every bench (signoff sim, one bench at one corner), the cold and repeated starts settle in
+33.9 and 30.0 us at tt, 41.7 and 35.3 us at slow_cold and 24.1 and 26.2 us at fast_hot, every
+mismatch sample starts at -20 C, and the loop recovers from the kicks in 75.6, 97.3 and 61.5 us
+at tt, slow_cold and fast_hot. The layout key is back in the sensor's configuration.
+
+## Trimmed mismatch error over 2 C at the slow and fast corners
+
+The mismatch bench's 20 samples, held to the specification's trimmed limit at slow_cold and
+fast_hot as well as at tt (signoff sim, extracted core), read 3 sigma of 2.11 C at -20 C at
+slow_cold and 2.44 C at 110 C at fast_hot. The sigma is the same at every corner (0.46 C hot,
+0.32 C cold); the mean moves. At tt both ends read high after the 27 C trim (+0.47 C at 110 C,
++0.73 C at -20 C), a bow of the bitstream mean in temperature that no value of A removes, far
+above the 0.1 C of curvature that the plan budgets. The process corners tilt it: -0.49 and
++1.16 C at slow_cold, +1.06 and +0.46 C at fast_hot. The bow depends on a, the ratio of
+R_CTAT to R_PTAT, which the Python model refits; not mended yet, listed in signoff/pending.
