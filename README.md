@@ -32,37 +32,40 @@ mu = I_PTAT / (I_PTAT + I_CTAT) into T = A mu - B + trim.
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaf netlists with estimated wire loads, no
-extracted layout), simulated by `signoff run signoff/husotherm.toml` in a clean clone of commit
-b78d185 with an empty HOME (`bash .ci/run` on this 8-core machine), except where a row names
-another run. The drawn fe_core is judged on its own in signoff/fe_core.toml (see below). The
-logic figures come from Icarus and the stock flow in the same run. No row of the model has been
-simulated yet, because the model is not built.
+Every figure below was simulated by `signoff run signoff/husotherm.toml` in a clean clone of
+commit 2842121 with an empty HOME (`bash .ci/run` on this 8-core machine), except where a row
+names another run. fe_core is its extracted layout in every bench (signoff's extraction of
+layout/fe_core.tcl); every other cell is its xschem schematic. The drawn fe_core is also judged
+on its own in signoff/fe_core.toml (see below). The logic figures come from Icarus and the stock
+flow in the same run. No row of the model has been simulated yet, because the model is not
+built.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Power-down vdda current, clock running (powerdown) | 100 nA max | 1.69 nA | 1.36 nA | 6.79 nA | met (the specification's row is fast_hot) |
-| Start-up to 0.1 %, cold / repeated request (startup) | 50 us max | 40.6 / 34.0 us | 42.0 / 39.6 us | 33.2 / 34.9 us | met |
-| Mirror-loop phase margin (loop) | 50 deg min | 68.3 deg | 68.7 deg | 66.8 deg | met |
+| Active vdda current, whole report (report) | 10 uA max | 9.34 uA | | | met (tt only, as the specification states it) |
+| Untrimmed decoded error, early result (early) | +-5 C | +0.30 C | -0.30 C | +2.08 C | met |
+| Power-down vdda current, clock running (powerdown) | 100 nA max | 1.73 nA | 1.42 nA | 6.43 nA | met (the specification's row is fast_hot) |
+| Start-up to 0.1 %, cold / repeated request (startup) | 50 us max | 33.9 / 30.0 us | 41.7 / 35.3 us | 24.1 / 26.2 us | met |
+| Mirror-loop phase margin (loop) | 50 deg min | 61.5 deg | 62.3 deg | 59.3 deg | met |
 | First integrator phase margin, worse bit (ota1) | 50 deg min | 87.9 deg | 85.1 deg | 90.9 deg | met |
-| CTAT source phase margin, drain on sum or dump (ctat) | 50 deg min | 62.4 deg | 62.8 deg | 60.9 deg | met |
-| Charge of a bit against I x T, PTAT / CTAT (charge), worst | +-0.1 % | +0.025 / -0.023 % | +0.086 / -0.057 % | -0.033 / +0.054 % | met |
-| Loop recovery after a 1 us kick on vgn or vbp (recovery), worse kick | 100 us max | 104.2 us | 101.6 us | 49.8 us | missed, pending |
+| CTAT source phase margin, drain on sum or dump (ctat) | 50 deg min | 62.3 deg | 62.7 deg | 60.7 deg | met |
+| Charge of a bit against I x T, PTAT / CTAT (charge), worst | +-0.1 % | +0.032 / -0.027 % | +0.055 / -0.033 % | -0.048 / +0.075 % | met |
+| Loop recovery after a 1 us kick on vgn or vbp (recovery), worse kick | 100 us max | 75.6 us | 97.3 us | 61.5 us | met |
+| Trimmed front-end error at 110 C, 3 sigma of 20 samples (mismatch) | +-2 C | +1.85 C | -1.87 C | +2.44 C | met at tt (the specification's row); missed at fast_hot, pending |
+| Trimmed front-end error at -20 C, 3 sigma of 20 samples (mismatch) | +-2 C | +1.67 C | +2.11 C | +1.40 C | met at tt (the specification's row); missed at slow_cold, pending |
 | Trimmed inaccuracy, resolution, model agreement | | | | | not built, pending |
 
-In this run the early result decoded 1737, -1309 and 7201 codes (1/64 C) at tt, slow_cold and
-fast_hot, in 1,088, 1,032 and 1,047 s of CPU. The report decoded 1737 at tt in 1,994 s of CPU,
-with 9.33 uA of active current, and the whole CI run took 34 minutes. The rows not listed here
-are in signoff's report of that run (build/signoff/husotherm/report.json). The CI run of
-34176e7, with the extracted fe_core in every bench, measured 9.34 uA of active current, early
-codes 1755, -1304 and 7193 (1/64 C) at tt, slow_cold and fast_hot, and a report code of 1744
-at tt. It took 1,365 s of CPU for the early result at tt and 2,267 s for the report, against a
-plan of 15 and 25 minutes, and the whole CI run took 38 minutes. Its start-up and mismatch runs
-failed with the extracted core, so the sensor's benches simulate the schematic core again
-(doc/failures.md). Every row that is missed or not built stands in signoff/pending with its best
-figure, and doc/failures.md gives the cause of every miss. doc/crossings.md lists the runs of
-each block's shortest bench at the crossings of the specification's ranges (`make crossings`)
-from before OTA1 and the hot-crossing benches were mended; it has not been rerun since.
+The same run met the crossing cases kept as rows: start-up in 40.5 us at slow_cold with vdda
+3.63 V, and loop and CTAT phase margins of 58.9 and 60.7 deg at fast_hot with vdda 2.97 V.
+The early result decoded 1747, -1299 and 7173 codes (1/64 C) at tt, slow_cold and fast_hot, in
+1,190, 1,155 and 1,145 s of CPU (ngspice's rusage), against 15 minutes planned. The report
+decoded 1747 at tt (final) in 2,015 s of CPU, against 25 minutes planned, and the whole CI run
+took 34 minutes. The rows not listed here are in signoff's report of that run
+(build/signoff/husotherm/report.json). Every row that is missed or not built stands in
+signoff/pending with its best figure, and doc/failures.md gives the cause of every miss.
+doc/crossings.md lists the runs of each block's shortest bench at the crossings of the
+specification's ranges (`make crossings`, extracted fe_core, run on the circuit of commit
+2842121), all met.
 
 ## Set-up and use
 
@@ -124,15 +127,15 @@ benches/loop.inc with the sensor's bench. signoff/husotherm.toml gives fe_core i
 too, so every bench of the sensor simulates the extracted core in place of the schematic with
 its estimated wire loads.
 
-In the same CI run, `signoff run signoff/fe_core.toml` ended SIGNOFF PASS: no DRC
+In the CI run of 2842121, `signoff run signoff/fe_core.toml` ended SIGNOFF PASS: no DRC
 violation, LVS matched 142 devices and 10 ports, 1,966 fF of extracted wiring capacitance, and
-mirror-loop phase margins of 63.3, 64.2 and 61.1 deg at tt, slow_cold and fast_hot with the
-extracted core, against 68.3, 68.7 and 66.8 deg with the schematic. The wiring is far above the
-schematic's estimates: 335 fF on vgn, 149 fF on vgp and 72 fF on d2, against 10, 10 and 5 fF.
-Magic's extraction rules in the kit give every gate area its poly-to-substrate capacitance,
-which is most of vgn's (316 fF to vss under N1 and N2). The per-net figures come from the
-extraction that the layout work ran before N1, N2 and the PMOS signal units became unit
-devices in the schematic; the layout itself did not change.
+mirror-loop phase margins of 61.5, 62.3 and 59.3 deg at tt, slow_cold and fast_hot with the
+extracted core, the same figures as the sensor's loop bench, which now simulates the same
+extraction. The wiring is far above the schematic's estimates: 335 fF on vgn, 149 fF on vgp and
+72 fF on d2, against 10, 10 and 5 fF. Magic's extraction rules in the kit give every gate area
+its poly-to-substrate capacitance, which is most of vgn's (316 fF to vss under N1 and N2). The
+per-net figures come from the extraction that the layout work ran before N1, N2 and the PMOS
+signal units became unit devices in the schematic; the layout itself did not change.
 
 ## Layout of the sources
 

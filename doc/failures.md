@@ -355,7 +355,10 @@ Fix: the kick capacitor and the latch threshold of the previous entry. With the 
 in every bench (signoff sim, one bench at one corner), the cold and repeated starts settle in
 33.9 and 30.0 us at tt, 41.7 and 35.3 us at slow_cold and 24.1 and 26.2 us at fast_hot, every
 mismatch sample starts at -20 C, and the loop recovers from the kicks in 75.6, 97.3 and 61.5 us
-at tt, slow_cold and fast_hot. The layout key is back in the sensor's configuration.
+at tt, slow_cold and fast_hot. CK loads vgn, and the mirror loop's phase margin with the
+extracted core fell from 63.3, 64.2 and 61.1 deg to 61.5, 62.3 and 59.3 deg. The layout key is
+back in the sensor's configuration (CI run of 2842121, every transistor row met at the three
+corners).
 
 ## Trimmed mismatch error over 2 C at the slow and fast corners
 
