@@ -274,7 +274,8 @@ Cause: the start-up source keeps raising vgn while N3 discharges about 3 pF of b
 vbp, so by the time MK reaches the latch threshold vgn stands about 0.3 V above its settled
 value. d2 is then left above V_REF, the OTA drives the loop towards the zero-current state, and
 each re-arm takes the latch node x only to mid-rail, where the weak latch does not flip back and
-the d2 preset never engages. The same cause made the extracted core start slowly (next entry).
+the d2 preset never engages. The same cause made the extracted core start slowly (see "Start-up
+failed with the extracted core in the sensor's benches").
 
 Fix (fe_startup): a 1 pF cap_cmim CK from xb to vgn, so that when the latch flips, xb falls by
 vdda and takes the overshoot off vgn; the latch's pull-up MIP made strong (2/0.5 um) and its
@@ -350,8 +351,8 @@ taken out again, so the sensor's benches simulate the schematic core until the s
 mended for the drawn one. The same run's whole-circuit figures with the extracted core were
 9.34 uA of active current, early codes 1755, -1304 and 7193, and a report code of 1744.
 
-
-Fix: the kick capacitor and the latch threshold of the previous entry. With the extracted core
+Fix: the kick capacitor and the latch threshold of "Cold start failed at slow MOS, -20 C and
+3.63 V". With the extracted core
 in every bench (signoff sim, one bench at one corner), the cold and repeated starts settle in
 33.9 and 30.0 us at tt, 41.7 and 35.3 us at slow_cold and 24.1 and 26.2 us at fast_hot, every
 mismatch sample starts at -20 C, and the loop recovers from the kicks in 75.6, 97.3 and 61.5 us
