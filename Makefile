@@ -3,7 +3,13 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
-PYTHON ?= python3
+
+# Python packages go into the project's own virtual environment, because a distribution's
+# Python may refuse pip outside one. Its bin comes first on PATH, so that the benches'
+# scripts, which signoff starts as python3, find numpy and scipy too.
+VENV := $(CURDIR)/build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(VENV)/bin:$(PATH)
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/spice/%.spice)
@@ -12,13 +18,17 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlist deps unit test report conversion crossings clean
 
-all: netlist logic-build
+all: deps netlist logic-build
 
-# Install the Python packages, and stop early if a tool is missing
-deps:
-	@$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+# Make the virtual environment with the Python packages, and stop early if a tool is missing
+deps: $(VENV)/installed
 	@for tool in ngspice xschem iverilog vvp yosys magic klayout signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+
+$(VENV)/installed:
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+	@touch $@
 
 # Run the unit tests of the project's scripts
 unit: deps
@@ -37,7 +47,7 @@ conversion: netlist
 
 # Simulate one whole report at typical and print the decoded temperature
 report: deps all
-	signoff sim signoff/husotherm.toml report --corner tt
+	bash scripts/report.sh
 
 # Run each block's shortest bench at the crossings of the specification's ranges
 crossings: deps all

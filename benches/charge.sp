@@ -43,72 +43,9 @@ rbit bit_source bs 2k
 rbit_b bit_b_source bs_b 2k
 
 * Start from the running state at each corner
-* Guess every node from its settled value for the corner, picked by the logic supply,
-* which is 1.08 V at -20 C and 1.32 V at 110 C at every corner and crossing. Nodes near vdda
-* are guessed from vdda. Each npn13G2 thermal node starts at zero rise, or its self-heating
-* model can return NaN at 110 C.
-.param cold = {vddd < 1.15}
-.param hot = {vddd > 1.25}
-.nodeset v(xfe.vgn)={cold ? 1.503 : hot ? 1.039 : 1.327}
-+ v(xfe.d2)={cold ? 1.370 : hot ? 0.956 : 1.221}
-+ v(xfe.vref)={cold ? 1.371 : hot ? 0.957 : 1.223}
-+ v(xfe.vref_filtered)={cold ? 1.371 : hot ? 0.957 : 1.223}
-+ v(xfe.vgp)={cold ? 1.839 : hot ? 2.501 : 2.184}
-+ v(xfe.vcn)={cold ? 1.778 : hot ? 1.443 : 1.644}
-+ v(xfe.vcp)={cold ? 1.601 : hot ? 2.089 : 1.887}
-+ v(xfe.xcore.q1)={cold ? 0.685 : hot ? 0.478 : 0.611}
-+ v(xfe.xcore.rtop)={cold ? 0.685 : hot ? 0.478 : 0.611}
-+ v(xfe.xcore.q8)={cold ? 0.639 : hot ? 0.407 : 0.556}
-+ v(xfe.xcore.n1d)={cold ? 0.887 : hot ? 0.767 : 0.842}
-+ v(xfe.xcore.n2d)={cold ? 0.886 : hot ? 0.761 : 0.839}
-+ v(xfe.xcore.p1d)={vdd - (cold ? 0.457 : hot ? 0.757 : 0.561)}
-+ v(xfe.xcore.p2d)={vdd - (cold ? 0.458 : hot ? 0.758 : 0.562)}
-+ v(xfe.xbias.qb)={cold ? 0.686 : hot ? 0.479 : 0.611}
-+ v(xfe.xbias.qr)={cold ? 0.686 : hot ? 0.479 : 0.611}
-+ v(xfe.xbias.qm)={cold ? 0.686 : hot ? 0.479 : 0.611}
-+ v(xfe.xbias.qcn)={cold ? 0.686 : hot ? 0.479 : 0.611}
-+ v(xfe.xbias.vbn)={cold ? 0.722 : hot ? 0.561 : 0.655}
-+ v(xfe.xota.tail)={cold ? vdd - 0.621 : hot ? 1.130 + 0.248*vdd : vdd - 1.046}
-+ v(xfe.xota.na)={cold ? 0.774 : hot ? 0.642 : 0.717}
-+ v(vbp)={vdd - (cold ? 0.899 : hot ? 0.748 : 0.833)}
-+ v(vcm)={cold ? 1.371 : hot ? 0.957 : 1.223}
-+ v(vbe)={cold ? 0.670 : hot ? 0.455 : 0.593}
-+ v(xfe.rctat)={cold ? 0.670 : hot ? 0.455 : 0.593}
-+ v(iptat)={cold ? 1.373 : hot ? 0.959 : 1.224}
-+ v(ictat)={cold ? 1.369 : hot ? 0.956 : 1.221}
-+ v(sum_steer)={cold ? 1.371 : hot ? 0.957 : 1.222}
-+ v(iptat_fe)={cold ? 1.373 : hot ? 0.959 : 1.224}
-+ v(ictat_fe)={cold ? 1.369 : hot ? 0.956 : 1.221}
-+ v(sum)={cold ? 1.371 : hot ? 0.957 : 1.222}
-+ v(dump)={cold ? 1.371 : hot ? 0.957 : 1.222}
-+ v(xfe.xctat.tail)={cold ? 1.455 : hot ? 1.014 : 1.287}
-+ v(xfe.xctat.dn)={cold ? 0.749 : hot ? 0.602 : 0.686}
-+ v(xfe.xctat.x)={cold ? 0.755 : hot ? 0.609 : 0.693}
-+ v(xfe.xctat.z)={cold ? 0.755 : hot ? 0.609 : 0.693}
-+ v(xfe.xctat.y)={cold ? 1.532 : hot ? 1.038 : 1.348}
-+ v(xota1.tail)={cold ? 2.130 : hot ? 1.481 : 1.886}
-+ v(xota1.dn)={cold ? 0.726 : hot ? 0.568 : 0.660}
-+ v(xota1.x)={cold ? 0.652 : hot ? 0.496 : 0.590}
-+ v(xota1.z)={cold ? 0.652 : hot ? 0.496 : 0.590}
-+ v(xdump.tail)={cold ? 2.100 : hot ? 1.434 : 1.850}
-+ v(xdump.dn)={cold ? 0.686 : hot ? 0.508 : 0.614}
-+ v(xdump.x)={cold ? 0.609 : hot ? 0.391 : 0.523}
-+ v(xdump.y)={cold ? 2.343 : hot ? 1.650 : 2.082}
-+ v(xdump.sb)={cold ? 0.723 : hot ? 0.561 : 0.655}
-+ v(v1)={cold ? 1.371 : hot ? 0.957 : 1.222}
-+ v(xfe.xstart.x)={vdd} v(xfe.xstart.xb)=0
-+ v(xfe.xcore.xq1-1.t)=0 v(xfe.xcore.xq1-2.t)=0 v(xfe.xcore.xq1-3.t)=0 v(xfe.xcore.xq1-4.t)=0 v(xfe.xcore.xq8-1.t)=0
-+ v(xfe.xcore.xq8-2.t)=0 v(xfe.xcore.xq8-3.t)=0 v(xfe.xcore.xq8-4.t)=0 v(xfe.xcore.xq8-5.t)=0
-+ v(xfe.xcore.xq8-6.t)=0 v(xfe.xcore.xq8-7.t)=0 v(xfe.xcore.xq8-8.t)=0 v(xfe.xcore.xq8-9.t)=0
-+ v(xfe.xcore.xq8-10.t)=0 v(xfe.xcore.xq8-11.t)=0 v(xfe.xcore.xq8-12.t)=0 v(xfe.xcore.xq8-13.t)=0
-+ v(xfe.xcore.xq8-14.t)=0 v(xfe.xcore.xq8-15.t)=0 v(xfe.xcore.xq8-16.t)=0 v(xfe.xcore.xq8-17.t)=0
-+ v(xfe.xcore.xq8-18.t)=0 v(xfe.xcore.xq8-19.t)=0 v(xfe.xcore.xq8-20.t)=0 v(xfe.xcore.xq8-21.t)=0
-+ v(xfe.xcore.xq8-22.t)=0 v(xfe.xcore.xq8-23.t)=0 v(xfe.xcore.xq8-24.t)=0 v(xfe.xcore.xq8-25.t)=0
-+ v(xfe.xcore.xq8-26.t)=0 v(xfe.xcore.xq8-27.t)=0 v(xfe.xcore.xq8-28.t)=0 v(xfe.xcore.xq8-29.t)=0
-+ v(xfe.xcore.xq8-30.t)=0 v(xfe.xcore.xq8-31.t)=0 v(xfe.xcore.xq8-32.t)=0 v(xfe.xcore.xqc-1.t)=0
-+ v(xfe.xcore.xqc-2.t)=0 v(xfe.xcore.xqc-3.t)=0 v(xfe.xcore.xqc-4.t)=0 v(xfe.xcore.xqc-5.t)=0 v(xfe.xcore.xqc-6.t)=0
-+ v(xfe.xcore.xqc-7.t)=0 v(xfe.xcore.xqc-8.t)=0 v(xfe.xbias.xqba.t)=0 v(xfe.xbias.xqbb.t)=0 v(xfe.xbias.xqr1.t)=0
-+ v(xfe.xbias.xqr2.t)=0 v(xfe.xbias.xqm1.t)=0 v(xfe.xbias.xqm2.t)=0 v(xfe.xbias.xqcn.t)=0
+* Every node is guessed from its settled value, picked by the corner's logic supply, which is
+* 1.08 V at -20 C and 1.32 V at 110 C at every corner and crossing.
+.include $ROOT/build/guess/charge.inc
 
 .control
 set num_threads=1

@@ -29,34 +29,9 @@ rpull_vbp vbp_pull vbp_vbp 10k
 
 * Start every npn13G2 thermal node at zero rise, because the power-down operating point can
 * fail at -20 C without it
-.nodeset v(xvgn.xfe.xcore.xq1-1.t)=0 v(xvgn.xfe.xcore.xq1-2.t)=0 v(xvgn.xfe.xcore.xq1-3.t)=0 v(xvgn.xfe.xcore.xq1-4.t)=0
-+ v(xvgn.xfe.xcore.xq8-1.t)=0 v(xvgn.xfe.xcore.xq8-2.t)=0 v(xvgn.xfe.xcore.xq8-3.t)=0 v(xvgn.xfe.xcore.xq8-4.t)=0
-+ v(xvgn.xfe.xcore.xq8-5.t)=0 v(xvgn.xfe.xcore.xq8-6.t)=0 v(xvgn.xfe.xcore.xq8-7.t)=0 v(xvgn.xfe.xcore.xq8-8.t)=0
-+ v(xvgn.xfe.xcore.xq8-9.t)=0 v(xvgn.xfe.xcore.xq8-10.t)=0 v(xvgn.xfe.xcore.xq8-11.t)=0 v(xvgn.xfe.xcore.xq8-12.t)=0
-+ v(xvgn.xfe.xcore.xq8-13.t)=0 v(xvgn.xfe.xcore.xq8-14.t)=0 v(xvgn.xfe.xcore.xq8-15.t)=0 v(xvgn.xfe.xcore.xq8-16.t)=0
-+ v(xvgn.xfe.xcore.xq8-17.t)=0 v(xvgn.xfe.xcore.xq8-18.t)=0 v(xvgn.xfe.xcore.xq8-19.t)=0 v(xvgn.xfe.xcore.xq8-20.t)=0
-+ v(xvgn.xfe.xcore.xq8-21.t)=0 v(xvgn.xfe.xcore.xq8-22.t)=0 v(xvgn.xfe.xcore.xq8-23.t)=0 v(xvgn.xfe.xcore.xq8-24.t)=0
-+ v(xvgn.xfe.xcore.xq8-25.t)=0 v(xvgn.xfe.xcore.xq8-26.t)=0 v(xvgn.xfe.xcore.xq8-27.t)=0 v(xvgn.xfe.xcore.xq8-28.t)=0
-+ v(xvgn.xfe.xcore.xq8-29.t)=0 v(xvgn.xfe.xcore.xq8-30.t)=0 v(xvgn.xfe.xcore.xq8-31.t)=0 v(xvgn.xfe.xcore.xq8-32.t)=0
-+ v(xvgn.xfe.xcore.xqc-1.t)=0 v(xvgn.xfe.xcore.xqc-2.t)=0 v(xvgn.xfe.xcore.xqc-3.t)=0 v(xvgn.xfe.xcore.xqc-4.t)=0
-+ v(xvgn.xfe.xcore.xqc-5.t)=0 v(xvgn.xfe.xcore.xqc-6.t)=0 v(xvgn.xfe.xcore.xqc-7.t)=0 v(xvgn.xfe.xcore.xqc-8.t)=0
-+ v(xvgn.xfe.xbias.xqba.t)=0 v(xvgn.xfe.xbias.xqbb.t)=0 v(xvgn.xfe.xbias.xqr1.t)=0 v(xvgn.xfe.xbias.xqr2.t)=0
-+ v(xvgn.xfe.xbias.xqm1.t)=0 v(xvgn.xfe.xbias.xqm2.t)=0 v(xvgn.xfe.xbias.xqcn.t)=0 v(xvgn.xsum_top.t)=0
-+ v(xvgn.xsum_bottom.t)=0 v(xvgn.xdump_top.t)=0 v(xvgn.xdump_bottom.t)=0 v(xvbp.xfe.xcore.xq1-1.t)=0
-+ v(xvbp.xfe.xcore.xq1-2.t)=0 v(xvbp.xfe.xcore.xq1-3.t)=0 v(xvbp.xfe.xcore.xq1-4.t)=0 v(xvbp.xfe.xcore.xq8-1.t)=0
-+ v(xvbp.xfe.xcore.xq8-2.t)=0 v(xvbp.xfe.xcore.xq8-3.t)=0 v(xvbp.xfe.xcore.xq8-4.t)=0 v(xvbp.xfe.xcore.xq8-5.t)=0
-+ v(xvbp.xfe.xcore.xq8-6.t)=0 v(xvbp.xfe.xcore.xq8-7.t)=0 v(xvbp.xfe.xcore.xq8-8.t)=0 v(xvbp.xfe.xcore.xq8-9.t)=0
-+ v(xvbp.xfe.xcore.xq8-10.t)=0 v(xvbp.xfe.xcore.xq8-11.t)=0 v(xvbp.xfe.xcore.xq8-12.t)=0 v(xvbp.xfe.xcore.xq8-13.t)=0
-+ v(xvbp.xfe.xcore.xq8-14.t)=0 v(xvbp.xfe.xcore.xq8-15.t)=0 v(xvbp.xfe.xcore.xq8-16.t)=0 v(xvbp.xfe.xcore.xq8-17.t)=0
-+ v(xvbp.xfe.xcore.xq8-18.t)=0 v(xvbp.xfe.xcore.xq8-19.t)=0 v(xvbp.xfe.xcore.xq8-20.t)=0 v(xvbp.xfe.xcore.xq8-21.t)=0
-+ v(xvbp.xfe.xcore.xq8-22.t)=0 v(xvbp.xfe.xcore.xq8-23.t)=0 v(xvbp.xfe.xcore.xq8-24.t)=0 v(xvbp.xfe.xcore.xq8-25.t)=0
-+ v(xvbp.xfe.xcore.xq8-26.t)=0 v(xvbp.xfe.xcore.xq8-27.t)=0 v(xvbp.xfe.xcore.xq8-28.t)=0 v(xvbp.xfe.xcore.xq8-29.t)=0
-+ v(xvbp.xfe.xcore.xq8-30.t)=0 v(xvbp.xfe.xcore.xq8-31.t)=0 v(xvbp.xfe.xcore.xq8-32.t)=0 v(xvbp.xfe.xcore.xqc-1.t)=0
-+ v(xvbp.xfe.xcore.xqc-2.t)=0 v(xvbp.xfe.xcore.xqc-3.t)=0 v(xvbp.xfe.xcore.xqc-4.t)=0 v(xvbp.xfe.xcore.xqc-5.t)=0
-+ v(xvbp.xfe.xcore.xqc-6.t)=0 v(xvbp.xfe.xcore.xqc-7.t)=0 v(xvbp.xfe.xcore.xqc-8.t)=0 v(xvbp.xfe.xbias.xqba.t)=0
-+ v(xvbp.xfe.xbias.xqbb.t)=0 v(xvbp.xfe.xbias.xqr1.t)=0 v(xvbp.xfe.xbias.xqr2.t)=0 v(xvbp.xfe.xbias.xqm1.t)=0
-+ v(xvbp.xfe.xbias.xqm2.t)=0 v(xvbp.xfe.xbias.xqcn.t)=0 v(xvbp.xsum_top.t)=0 v(xvbp.xsum_bottom.t)=0
-+ v(xvbp.xdump_top.t)=0 v(xvbp.xdump_bottom.t)=0
+.include $ROOT/build/guess/recovery.inc
+.nodeset v(xvgn.xsum_top.t)=0 v(xvgn.xsum_bottom.t)=0 v(xvgn.xdump_top.t)=0 v(xvgn.xdump_bottom.t)=0
++ v(xvbp.xsum_top.t)=0 v(xvbp.xsum_bottom.t)=0 v(xvbp.xdump_top.t)=0 v(xvbp.xdump_bottom.t)=0
 
 .control
 set num_threads=1

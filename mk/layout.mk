@@ -17,11 +17,11 @@ build/layout/fe_core.gds: layout/fe_core.tcl layout/unit_cells.py
 	@grep -E '^(unit |channel |bipolar |R_PTAT |rows |fe_core |wrote )' build/layout/magic.log
 	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
 
-# Drop the estimated wire loads, because the extracted layout brings its own
+# The schematic carries no wire loads, because the extracted layout brings its own
 build/layout/fe_core_lvs.spice: build/spice/fe_core.spice
 	@mkdir -p build/layout
-	sed '/ cparasitic /d' $< > $@
-	@! grep -q cparasitic $@
+	cp $< $@
+	@! grep -q cparasitic $@ || { echo "fe_core's schematic carries wire loads"; exit 1; }
 
 # Simulate the extraction without its shorted dummies
 # Drop every device whose terminals are all one net. Zero-bias npn13G2 dummies, with their

@@ -43,6 +43,14 @@ module husotherm_cosim (
     .mu(mu)
   );
 
+  // Print the progress of a long run every 50 edges of a request
+  int edges = 0;
+  always @(posedge clk) begin
+    edges <= busy ? edges + 1 : 0;
+    if (busy && edges % 50 == 0)
+      $display("husotherm_digital progress at %0.3f us: edge %0d of 562", $realtime / 1000.0, edges);
+  end
+
   // Print each result into the simulator log
   always @(posedge ready)
     $display("husotherm_digital result at %0.3f us: final %0d, invalid %0d, temp_code %0d, mu %0d",

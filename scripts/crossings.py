@@ -8,8 +8,9 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 CONFIG = "crossings/husotherm_crossings.toml"
-CORNERS = ("fast_hot_low", "slow_cold_high", "slow_mos_fast_passives", "fast_mos_slow_passives")
-BENCHES = ("startup", "loop", "ctat", "ota1", "ota2", "dumper", "powerdown")
+CORNERS = ("fast_hot_low", "slow_cold_high", "slow_mos_fast_passives", "fast_mos_slow_passives",
+           "fast_mos_slow_passives_cold")
+BENCHES = ("startup", "recovery", "loop", "ctat", "ota1", "ota2", "dumper", "powerdown")
 OUT = Path("build/crossings")
 
 

@@ -598,13 +598,3 @@ C {lab_pin.sym} 1840 3410 0 1 {name=l373 lab=pcd}
 C {lab_pin.sym} 1800 3440 0 0 {name=l374 lab=vcp}
 C {lab_pin.sym} 1840 3470 0 1 {name=l375 lab=vbe}
 C {lab_pin.sym} 1840 3440 0 1 {name=l376 lab=vdda}
-T {wire loads} -40 3650 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 3720 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 3690 0 1 {name=l377 lab=vgn}
-C {lab_pin.sym} 0 3750 0 1 {name=l378 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 260 3720 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 260 3690 0 1 {name=l379 lab=vgp}
-C {lab_pin.sym} 260 3750 0 1 {name=l380 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 520 3720 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 520 3690 0 1 {name=l381 lab=d2}
-C {lab_pin.sym} 520 3750 0 1 {name=l382 lab=vss}

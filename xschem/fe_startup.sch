@@ -106,7 +106,7 @@ C {lab_pin.sym} 2320 280 0 0 {name=l76 lab=rs3}
 C {lab_pin.sym} 2360 310 0 1 {name=l77 lab=vss}
 C {lab_pin.sym} 2360 280 0 1 {name=l78 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2600 280 0 0 {name=MRM l=100u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {five times MRN, 5 to 9 % of MK running, above MK in the starved state} 2580 325 0 0 0.15 0.15 {}
+T {five times MRN, above MK in the starved state. Running, it takes from 3 % of MK (slow MOS, fast passives) to 22 % of MK (fast MOS, slow passives, -20 C, 3.63 V)} 2580 325 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2620 250 0 1 {name=l79 lab=x}
 C {lab_pin.sym} 2580 280 0 0 {name=l80 lab=rs3}
 C {lab_pin.sym} 2620 310 0 1 {name=l81 lab=vss}
