@@ -30,6 +30,16 @@ xdump_top dump_ref dump_ref dump_mid 0 npn13G2 Nx=4
 xdump_bottom dump_mid dump_mid 0 0 npn13G2 Nx=4
 xdump vdda dump_gate ictat 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
 
+* Threshold replica of one PMOS signal unit, outside the front end
+* Two diode-connected copies of a unit of fe_core (keep their size equal to it) at 0.125 and
+* 0.5 uA give its threshold by the square law, VT = 2 VSG(I) - VSG(4 I). This reads 40 to 60 mV
+* below the model's own threshold, so the headroom printed below errs low. Only node voltages
+* are used, because the extracted core's devices are renumbered.
+xunit_low unit_low unit_low vdda vdda sg13_hv_pmos w=0.8u l=22.5u ng=1 m=1
+iunit_low unit_low 0 dc 0.125u
+xunit_high unit_high unit_high vdda vdda sg13_hv_pmos w=0.8u l=22.5u ng=1 m=1
+iunit_high unit_high 0 dc 0.5u
+
 * Start from the running state at each corner
 * Every front-end node is guessed from its settled value, picked by the corner's logic supply,
 * which is 1.08 V at -20 C and 1.32 V at 110 C at every corner and crossing. A guess from
@@ -43,6 +53,7 @@ xdump vdda dump_gate ictat 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
 .control
 set num_threads=1
 save v(vgn_ota) vinject#branch v(vgn) v(d2) v(vref_filtered) v(xcore.rtop) v(xcore.q8)
++ v(vdda) v(vgp) v(unit_low) v(unit_high) v(xcore.p1d) v(xcore.p2d) v(xcore.pdd) v(xcore.pcd)
 
 * Fall back on a power-up where Newton fails
 * With typical or slow npn13G2 at 110 C, Newton never converges from these guesses, not even
@@ -62,6 +73,26 @@ end
 if abs(d2_offset) > 0.01
   echo "Error: d2 sits $&d2_offset V from V_REF, so the loop has not settled"
 end
+
+* Print each signal unit's headroom, VSD less its overdrive
+let unit_threshold = 2 * (v(vdda) - v(unit_low)) - (v(vdda) - v(unit_high))
+let unit_overdrive = v(vdda) - v(vgp) - unit_threshold
+let p1_headroom = v(vdda) - v(xcore.p1d) - unit_overdrive
+let p2_headroom = v(vdda) - v(xcore.p2d) - unit_overdrive
+let pdac_headroom = v(vdda) - v(xcore.pdd) - unit_overdrive
+let pc_headroom = v(vdda) - v(xcore.pcd) - unit_overdrive
+
+* Take the worst unit as one expression, so that a missing unit leaves no figure
+let low_p1_p2 = (p1_headroom + p2_headroom - abs(p1_headroom - p2_headroom)) / 2
+let low_pdac_pc = (pdac_headroom + pc_headroom - abs(pdac_headroom - pc_headroom)) / 2
+let headroom_min = (low_p1_p2 + low_pdac_pc - abs(low_p1_p2 - low_pdac_pc)) / 2
+echo "unit_threshold_v = $&unit_threshold"
+echo "unit_overdrive_v = $&unit_overdrive"
+echo "p1_headroom_v = $&p1_headroom"
+echo "p2_headroom_v = $&p2_headroom"
+echo "pdac_headroom_v = $&pdac_headroom"
+echo "pc_headroom_v = $&pc_headroom"
+echo "headroom_min_v = $&headroom_min"
 
 * Inject voltage, then current
 alter vinject acmag=1

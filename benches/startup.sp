@@ -30,6 +30,11 @@ xagain vdda en_again en_b_again vbp_again vcm_again vbe_again iptat_again ictat_
 set num_threads=1
 save v(xcold.xfe.xcore.rtop) v(xcold.xfe.xcore.q8) v(xagain.xfe.xcore.rtop) v(xagain.xfe.xcore.q8)
 + v.xcold.vsum#branch v.xcold.vctat#branch v.xagain.vctat#branch v(vbe_cold) v(vcm_cold) v(vbp_cold) v(xagain.xfe.d2)
+* Power up with enable low for the operating point
+* Newton and its stepping fail on the power-down state at slow_cold and 3.63 V, where the
+* cascode nodes of the signal units float between devices that are off. Ramp the supply over
+* 10 us instead, as a power-on does, and start from where that transient ends.
+optran 1 0 0 10n 40u 10u
 tran 10n 157u
 
 * Voltage across R_PTAT and its final value

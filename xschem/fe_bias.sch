@@ -107,8 +107,8 @@ C {lab_pin.sym} 540 1090 0 1 {name=l61 lab=vcp}
 C {lab_pin.sym} 500 1120 0 0 {name=l62 lab=vbn}
 C {lab_pin.sym} 540 1150 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 540 1120 0 1 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 1120 0 0 {name=PBC l=60u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {sets about 0.5 V on P1} 760 1165 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 1120 0 0 {name=PBC l=160u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {W/L 1/160 keeps the signal units 0.15 to 0.26 V above their overdrive (signoff sim loop, schematic, three corners and slow MOS at 110 C, 2.97 V)} 760 1165 0 0 0.15 0.15 {}
 C {lab_pin.sym} 800 1090 0 1 {name=l65 lab=vdda}
 C {lab_pin.sym} 760 1120 0 0 {name=l66 lab=vcp}
 C {lab_pin.sym} 800 1150 0 1 {name=l67 lab=vcp}

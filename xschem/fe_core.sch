@@ -530,46 +530,46 @@ C {lab_pin.sym} 800 3190 0 1 {name=l343 lab=n2d}
 C {lab_pin.sym} 800 3160 0 1 {name=l344 lab=vss}
 T {signal units, one row} -40 3370 0 0 0.3 0.3 {}
 T {P1 is diode-connected through its cascode} -40 3390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 3440 0 0 {name=P1A l=14u w=1.25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {unit of two, 17.5 um2; the pair gives sigma(VT) 0.76 mV, 0.35 % of current} -20 3485 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3440 0 0 {name=P1A l=22.5u w=0.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {unit of two, 18 um2 (PMOS 4.5 mV um, 0.4 % um): the pair gives sigma(VT) 0.75 mV and sigma(beta) 0.07 %, at gm/Id 2.8 /V 0.21 % of current (signoff sim loop at tt, schematic)} -20 3485 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 3410 0 1 {name=l345a lab=vdda}
 C {lab_pin.sym} -20 3440 0 0 {name=l346a lab=vgp}
 C {lab_pin.sym} 20 3470 0 1 {name=l347a lab=p1d}
 C {lab_pin.sym} 20 3440 0 1 {name=l348a lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3100 3440 0 0 {name=P1B l=14u w=1.25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3100 3440 0 0 {name=P1B l=22.5u w=0.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3120 3410 0 1 {name=l345b lab=vdda}
 C {lab_pin.sym} 3080 3440 0 0 {name=l346b lab=vgp}
 C {lab_pin.sym} 3120 3470 0 1 {name=l347b lab=p1d}
 C {lab_pin.sym} 3120 3440 0 1 {name=l348b lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 3440 0 0 {name=P2A l=14u w=1.25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 3440 0 0 {name=P2A l=22.5u w=0.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {unit of two, as P1} 240 3485 0 0 0.15 0.15 {}
 C {lab_pin.sym} 280 3410 0 1 {name=l349a lab=vdda}
 C {lab_pin.sym} 240 3440 0 0 {name=l350a lab=vgp}
 C {lab_pin.sym} 280 3470 0 1 {name=l351a lab=p2d}
 C {lab_pin.sym} 280 3440 0 1 {name=l352a lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3360 3440 0 0 {name=P2B l=14u w=1.25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3360 3440 0 0 {name=P2B l=22.5u w=0.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3380 3410 0 1 {name=l349b lab=vdda}
 C {lab_pin.sym} 3340 3440 0 0 {name=l350b lab=vgp}
 C {lab_pin.sym} 3380 3470 0 1 {name=l351b lab=p2d}
 C {lab_pin.sym} 3380 3440 0 1 {name=l352b lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 3440 0 0 {name=PDACA l=14u w=1.25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 3440 0 0 {name=PDACA l=22.5u w=0.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {unit of two, as P1} 500 3485 0 0 0.15 0.15 {}
 C {lab_pin.sym} 540 3410 0 1 {name=l353a lab=vdda}
 C {lab_pin.sym} 500 3440 0 0 {name=l354a lab=vgp}
 C {lab_pin.sym} 540 3470 0 1 {name=l355a lab=pdd}
 C {lab_pin.sym} 540 3440 0 1 {name=l356a lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3620 3440 0 0 {name=PDACB l=14u w=1.25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3620 3440 0 0 {name=PDACB l=22.5u w=0.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3640 3410 0 1 {name=l353b lab=vdda}
 C {lab_pin.sym} 3600 3440 0 0 {name=l354b lab=vgp}
 C {lab_pin.sym} 3640 3470 0 1 {name=l355b lab=pdd}
 C {lab_pin.sym} 3640 3440 0 1 {name=l356b lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 3440 0 0 {name=PCA l=14u w=1.25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 3440 0 0 {name=PCA l=22.5u w=0.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {unit of two, as P1} 760 3485 0 0 0.15 0.15 {}
 C {lab_pin.sym} 800 3410 0 1 {name=l357a lab=vdda}
 C {lab_pin.sym} 760 3440 0 0 {name=l358a lab=vgp}
 C {lab_pin.sym} 800 3470 0 1 {name=l359a lab=pcd}
 C {lab_pin.sym} 800 3440 0 1 {name=l360a lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3880 3440 0 0 {name=PCB l=14u w=1.25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3880 3440 0 0 {name=PCB l=22.5u w=0.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3900 3410 0 1 {name=l357b lab=vdda}
 C {lab_pin.sym} 3860 3440 0 0 {name=l358b lab=vgp}
 C {lab_pin.sym} 3900 3470 0 1 {name=l359b lab=pcd}
