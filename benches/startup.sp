@@ -26,15 +26,17 @@ xcold vdda en_cold en_b_cold vbp_cold vcm_cold vbe_cold iptat_cold ictat_cold fr
 xagain vdda en_again en_b_again vbp_again vcm_again vbe_again iptat_again ictat_again frontend_loaded
 .ic v(xcold.xfe.d2)=0
 
+* Start every npn13G2 thermal node at zero rise
+* Without it the power-down operating point failed at slow_cold and at tt with vdda at 3.63 V,
+* because the self-heating model stalls at zero current.
+.include $ROOT/build/guess/startup.inc
+.nodeset v(xcold.xsum_top.t)=0 v(xcold.xsum_bottom.t)=0 v(xcold.xdump_top.t)=0 v(xcold.xdump_bottom.t)=0
++ v(xagain.xsum_top.t)=0 v(xagain.xsum_bottom.t)=0 v(xagain.xdump_top.t)=0 v(xagain.xdump_bottom.t)=0
+
 .control
 set num_threads=1
 save v(xcold.xfe.xcore.rtop) v(xcold.xfe.xcore.q8) v(xagain.xfe.xcore.rtop) v(xagain.xfe.xcore.q8)
 + v.xcold.vsum#branch v.xcold.vctat#branch v.xagain.vctat#branch v(vbe_cold) v(vcm_cold) v(vbp_cold) v(xagain.xfe.d2)
-* Power up with enable low for the operating point
-* Newton and its stepping fail on the power-down state at slow_cold and 3.63 V, where the
-* cascode nodes of the signal units float between devices that are off. Ramp the supply over
-* 10 us instead, as a power-on does, and start from where that transient ends.
-optran 1 0 0 10n 40u 10u
 tran 10n 157u
 
 * Voltage across R_PTAT and its final value

@@ -14,8 +14,8 @@ set mirror_l 15
 set mirror_units 4
 set ncascode_w 10
 set ncascode_l 2
-set signal_w 2.5
-set signal_l 14
+set signal_w 1.6
+set signal_l 22.5
 set signal_units 2
 set pcascode_w 20
 set pcascode_l 1

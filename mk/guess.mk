@@ -1,7 +1,8 @@
 # Node guesses of the benches' front ends
 
 GUESS_SOURCES := scripts/frontend_guess.py benches/frontend_guess.csv build/spice/fe_core.spice build/spice/fe_bias.spice
-GUESSES := build/guess/loop.inc build/guess/ctat.inc build/guess/charge.inc build/guess/recovery.inc
+GUESSES := build/guess/loop.inc build/guess/ctat.inc build/guess/charge.inc build/guess/recovery.inc \
+  build/guess/startup.inc
 
 .PHONY: guesses
 
@@ -27,3 +28,7 @@ build/guess/charge.inc: $(GUESS_SOURCES)
 # Two loaded front ends, thermal nodes only
 build/guess/recovery.inc: $(GUESS_SOURCES)
 	$(PYTHON) scripts/frontend_guess.py $@ --instance xvgn.xfe --instance xvbp.xfe --thermal-only
+
+# Two front ends started from power-down, thermal nodes only
+build/guess/startup.inc: $(GUESS_SOURCES)
+	$(PYTHON) scripts/frontend_guess.py $@ --instance xcold.xfe --instance xagain.xfe --thermal-only

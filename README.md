@@ -94,7 +94,8 @@ writes doc/crossings.md, misses included.
 
 fe_core is drawn by layout/fe_core.tcl in Magic, from IHP PCells that KLayout draws one at a
 time and from the kit's npn13G2 cell, all read in unchanged. Unit counts and device sizes are
-variables at the top of the script. The layout is 191 x 240 um (45,900 um2).
+variables at the top of the script. The layout is 273 x 240 um (65,500 um2), most of its width
+set by the row of signal units, each 22.5 um long.
 
 ![fe_core layout](doc/fe_core_layout.png)
 

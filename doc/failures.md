@@ -371,3 +371,61 @@ slow_cold and 2.44 C at 110 C at fast_hot. The sigma is the same at every corner
 above the 0.1 C of curvature that the plan budgets. The process corners tilt it: -0.49 and
 +1.16 C at slow_cold, +1.06 and +0.46 C at fast_hot. The bow depends on a, the ratio of
 R_CTAT to R_PTAT, which the Python model refits; not mended yet, listed in signoff/pending.
+
+## PMOS signal units at twice the overdrive started into a high-current state
+
+The signal units P1, P2, P_DAC and P_C were lengthened to raise their overdrive, so that less of
+their threshold mismatch reaches I_PTAT as gm/Id times dVT and survives the trim. The old units
+(two of W 1.25 um, L 14 um a group) run at 0.42 V of overdrive and gm/Id 4.30 /V at tt, and at
+gm/Id 3.33 /V at slow MOS, 110 C and 2.97 V. The figures below come from the loop and start-up
+decks on the schematic, from `signoff sim` or from the same decks rerun in ngspice with only the
+sizes changed. Overdrive here is VSG less the model's own threshold.
+
+1. Two units of W 0.625 um, L 28 um (35 um2 a group): 0.85 V of overdrive and gm/Id 2.20 /V at
+   tt. With PBC left at W/L 1/60, every unit sat 0.30 V in triode at tt and the phase margin
+   fell to 50.0 deg. PBC at 1/170 left the units 0.089, 0.070 and 0.120 V above their overdrive
+   at tt, slow_cold and fast_hot, and 1/200 left 0.17, 0.135 and 0.24 V. With R_z at its old
+   135 um the margin at fast_hot was 47.0 deg. C_c raised to 7.4 and 8.7 pF gave only 50.7
+   and 52.0 deg there, while R_z at 230 um with C_c kept at 6 pF gave 69.1, 71.9 and 63.6 deg
+   at tt, slow_cold and fast_hot. The start-up bench at slow MOS, 110 C and 2.97 V settled in
+   38.3 and 32.6 us. The loop bench at that crossing, however, found its operating point at vgn
+   2.35 V, d2 0.63 V against a V_REF of 1.24 V and 0.175 V across R_PTAT, three times the
+   running current. An enable step at full supply in the loop deck's own circuit ended in the
+   same state.
+2. Two units of W 0.7 um, L 26 um went to the same state at that crossing. Two of W 0.75 um,
+   L 24 um reached the running state at 2.97 V, but not at 2.9 V in the loop bench or at
+   2.85 V after an enable step.
+3. Two units of W 0.8 um, L 22.5 um (36 um2 a group) are kept: 0.675 V of overdrive at tt,
+   1.6 times the old, and gm/Id 2.77 /V at tt and 2.13 /V at slow MOS, 110 C and 2.97 V, both
+   0.64 times the old. They start after an enable step at 2.85 V at that crossing.
+
+Cause: the self-biased loop has a second stable state at high current. When vgn stands far
+above its running value, N1 and N2 ask for more current than the long PMOS units can give even
+with vgp pulled down to the drain of NC1 (about 0.53 V at 2.97 V). N1 and N2 then enter triode,
+d2 follows the top of R_PTAT to well below V_REF, and the OTA, which sees d2 low, drives vgn
+further up. The start-up source takes vgn above its running value while vcn and vcp are still
+coming up, and the weaker the units, the less overshoot it takes to land there. The old units
+have the state too: started with vgn at 2.35 V and d2 at 0.63 V, they stay at 0.635 V across
+R_PTAT at that crossing, but no start reached it. With the 0.625 um by 28 um units, a PMOS that
+held vcp near 1.4 V in power-down, a start-up kick capacitor of 1.5 pF in place of 1 pF, and a
+PBC of a quarter of the gate area (W 0.5 um, L 100 um) each still ended in the high-current
+state.
+
+Fix: the units of attempt 3, with PBC at W/L 1/160 and R_z at 200 um (about 206 kOhm). C_c stays
+at 6 pF, because R_z alone restored the margin. The loop bench prints each unit's headroom
+(p1_headroom_v and the others) from a threshold replica, and it reads 0.150, 0.190 and
+0.261 V at slow_cold, tt and fast_hot, and 0.213 V at slow MOS, 110 C and 2.97 V (signoff sim
+loop, schematic). Still open: the high-current state itself, which nothing detects, and the
+PMOS mismatch term, which is cut by about a third rather than halved.
+
+## Start-up bench found no operating point at 3.63 V
+
+With the longer signal units, the start-up bench at slow_cold with vdda at 3.63 V (the row
+startup_time_slow_high_supply) stopped before its transient: Newton, gmin stepping, source
+stepping and ngspice's own transient fallback all failed on the power-down state (signoff sim
+startup, schematic). The old units had passed only through that fallback. A supply ramp of
+10 us with enable low (an explicit optran) mended that crossing, but then tt at 3.63 V and
+fast_hot failed in the same way, on an npn13G2 at zero current. The bench now starts every
+npn13G2 thermal node at zero rise, as the loop and recovery benches do, and keeps ngspice's
+own fallback. It then settled in 30.0 and 30.6 us at tt with 3.63 V and in 34.8 and 35.3 us at
+slow_cold with 3.63 V (the same deck rerun in ngspice, schematic).
