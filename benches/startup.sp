@@ -37,6 +37,11 @@ xagain vdda en_again en_b_again vbp_again vcm_again vbe_again iptat_again ictat_
 set num_threads=1
 save v(xcold.xfe.xcore.rtop) v(xcold.xfe.xcore.q8) v(xagain.xfe.xcore.rtop) v(xagain.xfe.xcore.q8)
 + v.xcold.vsum#branch v.xcold.vctat#branch v.xagain.vctat#branch v(vbe_cold) v(vcm_cold) v(vbp_cold) v(xagain.xfe.d2)
+* Give every node 1 TOhm to ground
+* In power-down the signal units' drains and the cascode biases float between devices that are
+* off. Without this path Newton and every fallback failed at slow_cold with one R_z and at tt
+* with 3.63 V with another. It moves the running currents by a few pA.
+option rshunt=1e12
 tran 10n 157u
 
 * Voltage across R_PTAT and its final value

@@ -44,8 +44,8 @@ C {lab_pin.sym} 240 560 0 0 {name=l18 lab=na}
 C {lab_pin.sym} 280 590 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 280 560 0 1 {name=l20 lab=vss}
 T {compensation} -40 770 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 840 0 0 {name=RZ w=0.5u l=200u model=rppd body=vss spiceprefix=X b=1 m=1}
-T {206 kOhm, its zero near the lower vgp pole of the long signal units} -20 885 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 0 840 0 0 {name=RZ w=0.5u l=270u model=rppd body=vss spiceprefix=X b=1 m=1}
+T {about 280 kOhm, its zero near the lower vgp pole of the long signal units and their wiring} -20 885 0 0 0.15 0.15 {}
 C {lab_pin.sym} 0 810 0 1 {name=l21 lab=vgn}
 C {lab_pin.sym} 0 870 0 1 {name=l22 lab=cz}
 C {sg13g2_pr/cap_cmim.sym} 260 840 0 0 {name=CC model=cap_cmim w=63u l=63u m=1 spiceprefix=X}

@@ -411,8 +411,12 @@ held vcp near 1.4 V in power-down, a start-up kick capacitor of 1.5 pF in place 
 PBC of a quarter of the gate area (W 0.5 um, L 100 um) each still ended in the high-current
 state.
 
-Fix: the units of attempt 3, with PBC at W/L 1/160 and R_z at 200 um (about 206 kOhm). C_c stays
-at 6 pF, because R_z alone restored the margin. The loop bench prints each unit's headroom
+Fix: the units of attempt 3, with PBC at W/L 1/160 and R_z at 270 um (about 280 kOhm). C_c stays
+at 6 pF, because R_z alone restored the margin. With R_z at 200 um the schematic gave 69.5,
+71.3 and 65.7 deg at tt, slow_cold and fast_hot (signoff sim loop), but the drawn core, whose
+row of signal units is now 245 um long, gave 58.6, 61.6 and 53.2 deg (signoff run
+signoff/fe_core.toml, extracted). At fast_hot R_z of 240 um gave 59.8 deg and 270 um 64.5 deg
+with the extracted core (the same deck rerun in ngspice). The loop bench prints each unit's headroom
 (p1_headroom_v and the others) from a threshold replica, and it reads 0.150, 0.190 and
 0.261 V at slow_cold, tt and fast_hot, and 0.213 V at slow MOS, 110 C and 2.97 V (signoff sim
 loop, schematic). Still open: the high-current state itself, which nothing detects, and the
@@ -425,7 +429,11 @@ startup_time_slow_high_supply) stopped before its transient: Newton, gmin steppi
 stepping and ngspice's own transient fallback all failed on the power-down state (signoff sim
 startup, schematic). The old units had passed only through that fallback. A supply ramp of
 10 us with enable low (an explicit optran) mended that crossing, but then tt at 3.63 V and
-fast_hot failed in the same way, on an npn13G2 at zero current. The bench now starts every
-npn13G2 thermal node at zero rise, as the loop and recovery benches do, and keeps ngspice's
-own fallback. It then settled in 30.0 and 30.6 us at tt with 3.63 V and in 34.8 and 35.3 us at
-slow_cold with 3.63 V (the same deck rerun in ngspice, schematic).
+fast_hot failed in the same way, on an npn13G2 at zero current. Starting every npn13G2
+thermal node at zero rise, as the loop and recovery benches do, mended every corner with R_z at
+200 um, but with R_z at 270 um slow_cold at 2.97 V failed again, and the explicit supply ramp
+then failed at tt with 3.63 V. In power-down the drains of the signal units and the cascode
+biases float between devices that are off, so the matrix is nearly singular. The bench now
+keeps the thermal guesses and gives every node 1 TOhm to ground (option rshunt), which moves the
+running currents by a few pA. With both, slow_cold at 2.97 V settled in 39.6 and 39.4 us and tt
+at 3.63 V in 31.2 and 26.6 us (the same deck rerun in ngspice, schematic).
