@@ -437,3 +437,11 @@ biases float between devices that are off, so the matrix is nearly singular. The
 keeps the thermal guesses and gives every node 1 TOhm to ground (option rshunt), which moves the
 running currents by a few pA. With both, slow_cold at 2.97 V settled in 39.6 and 39.4 us and tt
 at 3.63 V in 31.2 and 26.6 us (the same deck rerun in ngspice, schematic).
+
+## Loop recovery after a kick on vbp still misses 50 us with the drawn core
+
+With the longer signal units, PBC at 1/160 and R_z at 270 um, the recovery bench at tt recovers
+from the vgn and vbp kicks in 39.4 and 34.6 us on the schematic, but in 37.2 and 65.3 us with
+the extracted core (signoff sim recovery at tt, both). The old units took 75.6 us with the
+extracted core. The row of the project's own (50 us) stays missed at tt with the drawn core,
+and the recovery bench has not been run at slow_cold or fast_hot with these sizes.
