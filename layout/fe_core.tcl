@@ -5,7 +5,7 @@ set q1_units 4
 set q8_units 32
 set qc_units 8
 set rptat_units 8
-set rctat_units 68
+set rctat_units 70
 set res_w 1
 set res_l 52
 set res_end_dummies 2

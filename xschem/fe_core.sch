@@ -267,8 +267,8 @@ C {lab_pin.sym} 1560 1350 0 1 {name=l190 lab=rp7}
 C {sg13g2_pr/rppd.sym} 1820 1320 0 0 {name=RP8 w=1u l=52u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1820 1290 0 1 {name=l191 lab=rp7}
 C {lab_pin.sym} 1820 1350 0 1 {name=l192 lab=q8}
-T {R_CTAT, 68 R_u} -40 1530 0 0 0.3 0.3 {}
-T {68 R_u against 8 sets a = 8.5} -40 1550 0 0 0.2 0.2 {}
+T {R_CTAT, 70 R_u} -40 1530 0 0 0.3 0.3 {}
+T {70 R_u against 8 set a = 8.75, the ratio with the smallest trimmed error in the model} -40 1550 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 1600 0 0 {name=RC1 w=1u l=52u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1570 0 1 {name=l193 lab=rctat}
 C {lab_pin.sym} 0 1630 0 1 {name=l194 lab=rc1}
@@ -472,7 +472,13 @@ C {lab_pin.sym} 520 2850 0 1 {name=l325 lab=rc66}
 C {lab_pin.sym} 520 2910 0 1 {name=l326 lab=rc67}
 C {sg13g2_pr/rppd.sym} 780 2880 0 0 {name=RC68 w=1u l=52u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 2850 0 1 {name=l327 lab=rc67}
-C {lab_pin.sym} 780 2910 0 1 {name=l328 lab=vss}
+C {lab_pin.sym} 780 2910 0 1 {name=l328 lab=rc68}
+C {sg13g2_pr/rppd.sym} 1040 2880 0 0 {name=RC69 w=1u l=52u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1040 2850 0 1 {name=l328b lab=rc68}
+C {lab_pin.sym} 1040 2910 0 1 {name=l328c lab=rc69}
+C {sg13g2_pr/rppd.sym} 1300 2880 0 0 {name=RC70 w=1u l=52u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1300 2850 0 1 {name=l328d lab=rc69}
+C {lab_pin.sym} 1300 2910 0 1 {name=l328e lab=vss}
 T {voltage mirror} -40 3090 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 3160 0 0 {name=N1A l=15u w=25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {unit of four, 375 um2; the group of 1500 um2 gives sigma(VT) 0.18 mV} -20 3205 0 0 0.15 0.15 {}
