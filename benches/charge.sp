@@ -6,7 +6,7 @@ Charge per bit at the summing node
 vvdda vdda 0 {vdd}
 ven en 0 {vdd}
 venb en_b 0 0
-xfe vdda 0 en en_b vbp vcm vbe iptat_fe ictat_fe frontend
+xfe vdda 0 en en_b vbp vcm vcm_sc vbe iptat_fe ictat_fe frontend
 
 * Meters on both current outputs, read for the DC currents
 vmeter_ptat iptat_fe iptat dc 0
@@ -24,6 +24,7 @@ xdump vdda_dump 0 vbp vcm dump dump dumper
 vcell_steer vdda vdda_steer dc 0
 vcell_dump vdda vdda_dump dc 0
 xccm vcm 0 cap_cmim w=40u l=40u m=1
+xccm_sc vcm_sc 0 cap_cmim w=57.7u l=57.7u m=1
 
 * Bias units of the rest of the modulator
 xbias_users bias_sink vbp vdda vdda sg13_hv_pmos w=2u l=8u ng=1 m=16

@@ -17,6 +17,8 @@ ren_b en_b_source en_b 1k
 bvcm vcm_source 0 v=1.30-2.9m*(temper-27)
 rvcm vcm_source vcm 400k
 xccm vcm 0 cap_cmim w=40u l=40u m=1
+rvcm_sc vcm_source vcm_sc 400k
+xccm_sc vcm_sc 0 cap_cmim w=57.7u l=57.7u m=1
 * Return C1 to ground, since the 2 mV decision is checked with a first-integrator output that
 * holds against kickback. Through C1 to a 10 kOhm summing node the kickback on v1 moves the
 * threshold by 10 to 20 mV.
@@ -37,7 +39,7 @@ ictat ictat 0 0.6u
 
 * Quantizer with its real loads
 xclock vdda 0 en_b ck ph1 ph1_b ph2 ph2_b latch clockgen
-xint2 vdda 0 ph1 ph1_b ph2 ph2_b en_b v1 vcm int2_n v2_int sc_int2
+xint2 vdda 0 ph1 ph1_b ph2 ph2_b en_b v1 vcm_sc int2_n v2_int sc_int2
 rv2_int v2 v2_int 10k
 xcomp vdda 0 en_b latch v2 v1 vcm bs bs_b comparator
 xsteer vdda 0 bs bs_b en_b iptat ictat sum dump v1 dac_steer

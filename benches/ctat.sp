@@ -9,7 +9,7 @@ venb en_b 0 0
 * The follower's source (rctat, the top of R_CTAT) drives the probe, and the amplifier's
 * minus input (sense) is its load, so the loop through amplifier and follower is opened once.
 xcore vdda 0 vgn vgp vcn vcp d2 vbe iptat rctat fe_core
-xbias vdda 0 vgn vbp vcn vcp vref vref_filtered vcm fe_bias
+xbias vdda 0 vgn vbp vcn vcp vref vref_filtered vcm vcm_sc fe_bias
 xota vdda 0 en_b vbp vref_filtered d2 vgn fe_ota
 xstart vdda 0 en en_b vbp vgp vgn d2 vref vref_filtered fe_startup
 xctat vdda_ctat 0 en_b vbp vbe sense rctat ictat_source ctat_source

@@ -9,7 +9,7 @@ venb en_b 0 0
 * the probe. C_c stays on the amplifier side as in any two-stage amplifier, because on the
 * gate side it would close a local positive loop (vgn, N2, d2, C_c) outside the probe.
 xcore vdda 0 vgn vgp vcn vcp d2 vbe iptat rctat fe_core
-xbias vdda 0 vgn vbp vcn vcp vref vref_filtered vcm fe_bias
+xbias vdda 0 vgn vbp vcn vcp vref vref_filtered vcm vcm_sc fe_bias
 xota vdda 0 en_b vbp vref_filtered d2 vgn_ota fe_ota
 xstart vdda 0 en en_b vbp vgp vgn d2 vref vref_filtered fe_startup
 xctat vdda 0 en_b vbp vbe rctat rctat ictat ctat_source

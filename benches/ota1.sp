@@ -13,6 +13,8 @@ rvbe vbe_src vbe 50k
 bvcm vcm_src 0 v=1.30-2.9m*(temper-27)
 rvcm vcm_src vcm 400k
 xccm vcm 0 cap_cmim w=57.7u l=57.7u m=1
+rvcm_sc vcm_src vcm_sc 400k
+xccm_sc vcm_sc 0 cap_cmim w=57.7u l=57.7u m=1
 rdump vcm_src dump 1k
 
 * Cascode gate for the I_PTAT stand-in
@@ -46,7 +48,7 @@ xsb1 ip1 on dump 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 xsc1 ic1 on sum1 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 xsd1 ic1 off dump 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 xcsum1 sum1 0 cparasitic C=5f
-xsc_1 vdda 0 on off off on on v1a vcm i2n1 v2a sc_int2
+xsc_1 vdda 0 on off off on on v1a vcm_sc i2n1 v2a sc_int2
 xo2_1 vdda 0 vbp vcm i2n1 v2a ota_sc
 xcmp1 0 v1a 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
 
@@ -72,7 +74,7 @@ xsb0 ip0 off dump 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 xsc0 ic0 off sum0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 xsd0 ic0 on dump 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 xcsum0 sum0 0 cparasitic C=5f
-xsc_0 vdda 0 on off off on on v1b vcm i2n0 v2b sc_int2
+xsc_0 vdda 0 on off off on on v1b vcm_sc i2n0 v2b sc_int2
 xo2_0 vdda 0 vbp vcm i2n0 v2b ota_sc
 xcmp0 0 v1b 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
 

@@ -10,13 +10,15 @@ bunit vbp 0 i=0.125u*(temper+273.15)/300.15
 bvcm vcm_src 0 v=1.30-2.9m*(temper-27)
 rvcm vcm_src vcm 400k
 xccm vcm 0 cap_cmim w=57.7u l=57.7u m=1
+rvcm_sc vcm_src vcm_sc 400k
+xccm_sc vcm_sc 0 cap_cmim w=57.7u l=57.7u m=1
 bv1 v1_src 0 v=v(vcm_src)+0.3
 rv1 v1_src v1 10k
 
 * Charge transfer with reset off
 von on 0 {vdd}
 voff off 0 0
-xsc vdda 0 off on on off off v1 vcm i2n v2 sc_int2
+xsc vdda 0 off on on off off v1 vcm_sc i2n v2 sc_int2
 
 * OTA2 with the probe at its inverting gate
 * Close the DC loop through a large inductor, since C_I2 alone leaves the operating point undefined.
@@ -43,7 +45,7 @@ ren_b en_b_source en_b 1k
 vsign sign 0 pulse(-1 1 0.7u 5n 5n 995n 2u)
 bv1_step v1_step_src 0 v=v(vcm_src)+0.4*v(sign)
 rv1_step v1_step_src v1_step 10k
-xsc_step vdda 0 ph1 ph1_b ph2 off en_b v1_step vcm i2n_step v2_step sc_int2
+xsc_step vdda 0 ph1 ph1_b ph2 off en_b v1_step vcm_sc i2n_step v2_step sc_int2
 xota2_step vdda 0 vbp vcm i2n_step v2_step ota_sc
 xcmp_step 0 v2_step 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
 

@@ -25,6 +25,8 @@ ren_b en_b_source en_b 1k
 bvcm vcm_source 0 v=1.30-2.9m*(temper-27)
 rvcm vcm_source vcm 400k
 xccm vcm 0 cap_cmim w=40u l=40u m=1
+rvcm_sc vcm_source vcm_sc 400k
+xccm_sc vcm_sc 0 cap_cmim w=57.7u l=57.7u m=1
 rv1 vcm_source v1 10k
 rint2 vcm_source int2_n 10k
 rsum vcm_source sum 10k
@@ -42,7 +44,7 @@ ictat ictat 0 0.6u
 * Blocks under test with their real loads
 xup_clock vddd_up vdda_up 0 clk_a ck ck_b level_up
 xclock vdda_clock 0 en_b ck ph1 ph1_b ph2 ph2_b latch clockgen
-xint2 vdda_int 0 ph1 ph1_b ph2 ph2_b en_b v1 vcm int2_n v2_int sc_int2
+xint2 vdda_int 0 ph1 ph1_b ph2 ph2_b en_b v1 vcm_sc int2_n v2_int sc_int2
 rv2_int v2 v2_int 10k
 xcomp vdda_comp 0 en_b latch v2 v1 vcm bs bs_b comparator
 xsteer vdda_steer 0 bs bs_b en_b iptat ictat sum dump v1 dac_steer

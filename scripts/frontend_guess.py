@@ -10,7 +10,7 @@ from pathlib import Path
 TABLE = "benches/frontend_guess.csv"
 COLUMNS = ("group", "net", "cold", "typical", "hot")
 GROUPS = ("frontend", "integrator")
-FRONTEND_PORTS = ("vbp", "vcm", "vbe", "iptat", "ictat")
+FRONTEND_PORTS = ("vbp", "vcm", "vcm_sc", "vbe", "iptat", "ictat")
 NPN = re.compile(r"^(X\S+)\s.*\snpn13G2\b", re.IGNORECASE | re.MULTILINE)
 VALUE = re.compile(r"^[0-9.+\-*/ ()vd]+$")
 

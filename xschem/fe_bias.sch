@@ -14,6 +14,7 @@ C {opin.sym} -400 -170 0 0 {name=p6 lab=vcp}
 C {iopin.sym} -400 -140 0 0 {name=p7 lab=vref}
 C {iopin.sym} -400 -110 0 0 {name=p8 lab=vref_filtered}
 C {opin.sym} -400 -80 0 0 {name=p9 lab=vcm}
+C {opin.sym} -400 -50 0 0 {name=p10 lab=vcm_sc}
 T {replica} -40 -70 0 0 0.3 0.3 {}
 T {Q_B as 2 units runs at the current density of Q1} -40 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=N3 l=15u w=50u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -130,3 +131,21 @@ C {lab_pin.sym} 0 1710 0 1 {name=l74 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 260 1680 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 260 1650 0 1 {name=l75 lab=vref}
 C {lab_pin.sym} 260 1710 0 1 {name=l76 lab=vss}
+T {vcm_sc} 1000 490 0 0 0.3 0.3 {}
+T {reference of sc_int2 alone, so its sampling charge stays off vcm} 1000 510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 560 0 0 {name=PMS l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {bias unit} 1020 605 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1060 530 0 1 {name=l77 lab=vdda}
+C {lab_pin.sym} 1020 560 0 0 {name=l78 lab=vbp}
+C {lab_pin.sym} 1060 590 0 1 {name=l79 lab=vcm_sc}
+C {lab_pin.sym} 1060 560 0 1 {name=l80 lab=vdda}
+C {sg13g2_pr/npn13G2.sym} 1300 560 0 0 {name=QMS1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1320 530 0 1 {name=l81 lab=vcm_sc}
+C {lab_pin.sym} 1280 560 0 0 {name=l82 lab=vcm_sc}
+C {lab_pin.sym} 1320 590 0 1 {name=l83 lab=qms}
+C {lab_pin.sym} 1320 560 0 1 {name=l84 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1560 560 0 0 {name=QMS2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1580 530 0 1 {name=l85 lab=qms}
+C {lab_pin.sym} 1540 560 0 0 {name=l86 lab=qms}
+C {lab_pin.sym} 1580 590 0 1 {name=l87 lab=vss}
+C {lab_pin.sym} 1580 560 0 1 {name=l88 lab=vss}

@@ -13,7 +13,7 @@ C {ipin.sym} -400 -680 0 0 {name=p5 lab=ph2}
 C {ipin.sym} -400 -650 0 0 {name=p6 lab=ph2_b}
 C {ipin.sym} -400 -620 0 0 {name=p7 lab=en_b}
 C {ipin.sym} -400 -590 0 0 {name=p8 lab=v1}
-C {ipin.sym} -400 -560 0 0 {name=p9 lab=vcm}
+C {ipin.sym} -400 -560 0 0 {name=p9 lab=vcm_sc}
 C {iopin.sym} -400 -530 0 0 {name=p10 lab=int2_n}
 C {iopin.sym} -400 -500 0 0 {name=p11 lab=v2}
 T {Cs is 0.25 pF and C_I2 0.5 pF, so the charge that OTA2 moves in ph2 stays within its
@@ -33,15 +33,15 @@ T {transmission gate, v1 reaches 2.2 V} 340 -360 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 -400 0 0 {name=M3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -430 0 1 {name=l9 lab=pb}
 C {lab_pin.sym} 580 -400 0 0 {name=l10 lab=ph1}
-C {lab_pin.sym} 620 -370 0 1 {name=l11 lab=vcm}
+C {lab_pin.sym} 620 -370 0 1 {name=l11 lab=vcm_sc}
 C {lab_pin.sym} 620 -400 0 1 {name=l12 lab=vss}
-T {NMOS, node stays near vcm} 640 -360 0 0 0.15 0.15 {}
+T {NMOS, node stays near vcm_sc} 640 -360 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 -400 0 0 {name=M4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -430 0 1 {name=l13 lab=pa}
 C {lab_pin.sym} 880 -400 0 0 {name=l14 lab=ph2}
-C {lab_pin.sym} 920 -370 0 1 {name=l15 lab=vcm}
+C {lab_pin.sym} 920 -370 0 1 {name=l15 lab=vcm_sc}
 C {lab_pin.sym} 920 -400 0 1 {name=l16 lab=vss}
-T {NMOS, node stays near vcm} 940 -360 0 0 0.15 0.15 {}
+T {NMOS, node stays near vcm_sc} 940 -360 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -400 0 0 {name=M5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -430 0 1 {name=l17 lab=pb}
 C {lab_pin.sym} 1180 -400 0 0 {name=l18 lab=ph2}
