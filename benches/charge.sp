@@ -17,7 +17,7 @@ vmeter_ctat ictat ictat_fe dc 0
 xsteer vdda_steer 0 bs bs_b reset iptat ictat sum_steer dump v1 dac_steer
 vmeter_sum sum_steer sum dc 0
 xota1 vdda 0 vbp vcm sum v1 ota_miller
-xc1 sum v1 cap_cmim w=40u l=40u m=1
+xc1 sum v1 cap_cmim w=56.6u l=56.6u m=1
 xdump vdda_dump 0 vbp vcm dump dump dumper
 
 * Supply meters of the steering and the dumper

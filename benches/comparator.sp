@@ -23,7 +23,7 @@ xccm_sc vcm_sc 0 cap_cmim w=57.7u l=57.7u m=1
 * holds against kickback. Through C1 to a 10 kOhm summing node the kickback on v1 moves the
 * threshold by 10 to 20 mV.
 rv1 vcm_source v1 10k
-xc1 v1 0 cap_cmim w=40u l=40u m=1
+xc1 v1 0 cap_cmim w=56.6u l=56.6u m=1
 rsum vcm_source sum 10k
 rdump vcm_source dump 10k
 rint2 vcm_source int2_n 10k

@@ -39,6 +39,7 @@ else
   let window = (time ge 52.5u) and (time le 308.5u)
   let outside = (1 - window) * 1e3
   meas tran vcm_start find vcm at=52.5u
+  meas tran vcm_sc_start_v find vcm_sc at=52.5u
   let vcm_dip_mv = (vcm_start - vecmin(vcm + outside)) * 1e3
   let vcm_sc_min_v = vecmin(vcm_sc + outside)
   let vcm_sc_max_v = vecmax(vcm_sc - outside)
@@ -62,6 +63,7 @@ else
   end
 
   echo "vcm_dip_mv = $&vcm_dip_mv"
+  echo "vcm_sc_start_v = $&vcm_sc_start_v"
   echo "vcm_sc_min_v = $&vcm_sc_min_v"
   echo "vcm_sc_max_v = $&vcm_sc_max_v"
   echo "v1_min_v = $&v1_min_v"

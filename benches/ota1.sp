@@ -30,7 +30,7 @@ voff off 0 0
 vcell1 vdda vdda1 0
 xota1 vdda1 0 vbp vcm inn1 v1a ota_miller
 vinj1 inn1 sum1 dc 0 ac 1
-xci1 sum1 v1a cap_cmim w=40.8u l=40.8u m=1
+xci1 sum1 v1a cap_cmim w=56.6u l=56.6u m=1
 lfb1 v1a sum1 1e12
 xctat1 vdda 0 off vbp vbe rt1 rt1 ic1 ctat_source
 xr1a rt1 n1a 0 rppd w=1u l=440u m=1 b=0
@@ -56,7 +56,7 @@ xcmp1 0 v1a 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
 vcell0 vdda vdda0 0
 xota0 vdda0 0 vbp vcm inn0 v1b ota_miller
 vinj0 inn0 sum0 dc 0 ac 1
-xci0 sum0 v1b cap_cmim w=40.8u l=40.8u m=1
+xci0 sum0 v1b cap_cmim w=56.6u l=56.6u m=1
 lfb0 v1b sum0 1e12
 xctat0 vdda 0 off vbp vbe rt0 rt0 ic0 ctat_source
 xr0a rt0 n0a 0 rppd w=1u l=440u m=1 b=0

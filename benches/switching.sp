@@ -31,7 +31,7 @@ rv1 vcm_source v1 10k
 rint2 vcm_source int2_n 10k
 rsum vcm_source sum 10k
 rdump vcm_source dump 10k
-xc1 sum v1 cap_cmim w=40u l=40u m=1
+xc1 sum v1 cap_cmim w=56.6u l=56.6u m=1
 
 * Alternate the comparator's decision every period, the most edges the bitstream can have
 vv2 v2_source 0 pulse(0 1 1.5u 10n 10n 990n 2u)

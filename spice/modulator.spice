@@ -4,8 +4,8 @@
 
 * first integrator, active RC
 xota1 vdda vss vbp vcm sum v1 ota_miller
-* C1 2.5 pF keeps the first-integrator swing near 0.4 V at 1.2 uA full scale
-xc1 sum v1 cap_cmim w=40u l=40u
+* C1 4.8 pF
+xc1 sum v1 cap_cmim w=56.6u l=56.6u
 xsteer vdda vss bs bs_b en_b iptat ictat sum dump v1 dac_steer
 xdump vdda vss vbp vcm dump dump dumper
 

@@ -6,7 +6,7 @@ import subprocess
 import pytest
 
 BENCH = "benches/early.sp"
-FIGURES = ("vcm_dip_mv", "vcm_sc_min_v", "vcm_sc_max_v", "v1_min_v", "v1_max_v",
+FIGURES = ("vcm_dip_mv", "vcm_sc_start_v", "vcm_sc_min_v", "vcm_sc_max_v", "v1_min_v", "v1_max_v",
            "v2_min_v", "v2_max_v", "v1_headroom_v", "v2_headroom_v")
 SIGNALS = ("vcm", "vcm_sc", "first", "second", "first_low", "first_high", "second_low", "second_high")
 
@@ -78,6 +78,7 @@ def test_known_swings(tmp_path):
     figures, log = run(tmp_path, deck(known_waves(low_side_worse=True)))
     print(figures)
     assert figures["vcm_dip_mv"] == pytest.approx(10.0, abs=0.05)
+    assert figures["vcm_sc_start_v"] == pytest.approx(1.2 - 0.15 * 12.5 / 160, abs=1e-3)
     assert figures["vcm_sc_min_v"] == pytest.approx(1.05, abs=1e-3)
     assert figures["vcm_sc_max_v"] == pytest.approx(1.30, abs=1e-3)
     assert figures["v1_min_v"] == pytest.approx(0.40, abs=1e-3)

@@ -133,8 +133,8 @@ C {lab_pin.sym} 260 1650 0 1 {name=l75 lab=vref}
 C {lab_pin.sym} 260 1710 0 1 {name=l76 lab=vss}
 T {vcm_sc} 1000 490 0 0 0.3 0.3 {}
 T {reference of sc_int2 alone, so its sampling charge stays off vcm} 1000 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 560 0 0 {name=PMS l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {bias unit} 1020 605 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 560 0 0 {name=PMS l=8u w=2u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+T {two bias units, so the stack charges its 5 pF within the settling window at slow_cold} 1020 605 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1060 530 0 1 {name=l77 lab=vdda}
 C {lab_pin.sym} 1020 560 0 0 {name=l78 lab=vbp}
 C {lab_pin.sym} 1060 590 0 1 {name=l79 lab=vcm_sc}
@@ -149,3 +149,14 @@ C {lab_pin.sym} 1580 530 0 1 {name=l85 lab=qms}
 C {lab_pin.sym} 1540 560 0 0 {name=l86 lab=qms}
 C {lab_pin.sym} 1580 590 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 1580 560 0 1 {name=l88 lab=vss}
+T {parallel diodes, at the current density of vcm's stack, so vcm_sc sits at vcm} 1280 645 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 1300 720 0 0 {name=QMS3 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1320 690 0 1 {name=l89 lab=vcm_sc}
+C {lab_pin.sym} 1280 720 0 0 {name=l90 lab=vcm_sc}
+C {lab_pin.sym} 1320 750 0 1 {name=l91 lab=qms}
+C {lab_pin.sym} 1320 720 0 1 {name=l92 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1560 720 0 0 {name=QMS4 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1580 690 0 1 {name=l93 lab=qms}
+C {lab_pin.sym} 1540 720 0 0 {name=l94 lab=qms}
+C {lab_pin.sym} 1580 750 0 1 {name=l95 lab=vss}
+C {lab_pin.sym} 1580 720 0 1 {name=l96 lab=vss}

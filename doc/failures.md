@@ -371,3 +371,58 @@ slow_cold and 2.44 C at 110 C at fast_hot. The sigma is the same at every corner
 above the 0.1 C of curvature that the plan budgets. The process corners tilt it: -0.49 and
 +1.16 C at slow_cold, +1.06 and +0.46 C at fast_hot. The bow depends on a, the ratio of
 R_CTAT to R_PTAT, which the Python model refits; not mended yet, listed in signoff/pending.
+
+## vcm dipped 170 mV under the second integrator's sampling charge
+
+sc_int2's reference switches (M3 in ph1, M4 in ph2) returned the sampling capacitor's charge
+to vcm, which is two unit npn13G2 at I_PTAT/4 (about 430 kOhm) on 2.4 pF. In the first 110 us
+of the early deck at tt, vcm fell from 1.24 to 1.07 V once every 18 cycles, and the summing
+node followed it. A follower cannot hold nanosecond steps within the active current row, and
+decoupling alone would need about 41 pF. The reference switches now sit on vcm_sc, a diode
+stack of their own in fe_bias with 5 pF of cap_cmim in the modulator, and vcm keeps OTA1,
+OTA2's + input, the dumper and the comparator. With that first cut of the split (one bias unit
+on vcm_sc, C1 2.4 pF), the early bench read a vcm dip of 2.8 mV at tt, 5.3 mV at slow_cold and
+3.3 mV at fast_hot (signoff sim early, extracted fe_core).
+
+## Integrators reached their output stages' rails at slow_cold and fast_hot
+
+The first cut of the split (one bias unit on vcm_sc, 5 pF on vcm_sc, C1 2.4 pF) gave these
+figures in signoff sim early with the extracted fe_core. Headroom is the smallest distance of
+v1 or v2 from the level where its output stage leaves saturation.
+
+| Corner | vcm_sc | v1 | v2 | Headroom v1, v2 | Untrimmed error |
+|---|---|---|---|---|---|
+| tt | 1.120 to 1.257 V | 0.447 to 1.658 V | 0.519 to 1.545 V | 0.331, 0.413 V | +0.22 C |
+| slow_cold | 0.855 to 1.404 V | 0.033 to 2.344 V | 0.573 to 2.528 V | -0.065, 0.302 V | +0.63 C |
+| fast_hot | 0.794 to 0.988 V | -0.040 to 1.401 V | -0.109 to 1.275 V | -0.727, -0.796 V | +2.08 C |
+
+Two causes were found. The loop holds v1's mean at 2 vcm_sc - vcm, so the sampling network
+draws no net charge from vcm_sc over many cycles and only the stack's own bias unit charges its
+5 pF after enable. At slow_cold that unit carries about 0.1 uA, which takes about 70 us to reach
+1.4 V, past the 50 us of settling, and v1 is pulled down by twice the shortfall. Apart from
+that, v1 spans 1.2 V at tt and 1.44 V at fast_hot, mostly below vcm, because each bit moves v1
+by I T / C1 (0.30 V for I_PTAT at fast_hot) and the second-order loop stacks several such
+steps. At fast_hot vcm is only 0.96 V, so both outputs reached the low rail.
+
+A second attempt with two bias units on vcm_sc and C1 at 3.6 pF was stopped after 150 us at
+slow_cold, without figures, because the fast_hot figures above showed v2 1.07 V below vcm,
+which a factor of 1.5 would have left within 0.15 V of its rail.
+
+The third attempt gave vcm_sc two bias units (I_PTAT/2) into the same two unit npn13G2 and
+doubled C1 to 4.8 pF, which halves every step of v1 and, through Cs, of v2. It held at
+slow_cold and failed at fast_hot (signoff sim early, extracted fe_core):
+
+| Corner | vcm_sc at edge 50 | vcm_sc | v1 | v2 | Headroom v1, v2 | Untrimmed error |
+|---|---|---|---|---|---|---|
+| slow_cold | 1.400 V | 1.391 to 1.412 V | 1.218 to 1.640 V | 1.224 to 1.443 V | 1.125, 1.133 V | -0.25 C |
+| fast_hot | 1.000 V | 0.996 to 1.015 V | 0.824 to 1.279 V | -0.031 to 0.289 V | 0.672, -0.666 V | +2.00 C |
+
+vcm_sc had settled by the start of the conversion at both corners, and v1 now spans 0.42 to
+0.46 V. At twice the current density, though, vcm_sc sat 30 mV (slow_cold) and 44 mV
+(fast_hot) above vcm, so the loop held v1's mean about twice that above vcm. The comparator
+weighs v1 - vcm and v2 - vcm through an NMOS pair whose tail starts each decision weak, so the
+decision follows the larger input rather than the sum, and at fast_hot a v1 held 88 mV above
+vcm kept the second integrator's input one-signed until v2 lay on its rail for the whole
+conversion. The fourth attempt keeps the two bias units and puts two unit npn13G2 in parallel
+at each level of the stack (QMS1 to QMS4), so vcm_sc runs at the current density of vcm's own
+stack and sits at vcm.
