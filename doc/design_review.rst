@@ -6,7 +6,8 @@ had only the requirements and the plan. Each finding gives a failing case that w
 hand. The table keeps what was found, how the design answers it, and which bench or run
 covers it. A second reading of the plan added R10. R11 to R17 come from a review of the first
 circuit, read as netlists and benches with one block transient of the first integrator, and
-of the CTAT source that it led to.
+of the CTAT source that it led to. R22 and R25 come from later reviews of the running modulator
+and of the plan to give vcm a low impedance.
 
 .. list-table::
    :header-rows: 1
@@ -163,3 +164,23 @@ of the CTAT source that it led to.
        gate is clamped to vss while disabled.
      - Bench ctat with the follower's drain on sum and on dump, at every corner
        (ctat_source_phase_margin).
+   * - R22
+     - In the early deck at tt, sc_int2's sampling capacitor drew about 0.15 pC a cycle from
+       vcm (two diodes at I_PTAT/4 on 2.4 pF) whenever v1 fell 0.66 V below it. vcm dipped
+       from 1.24 to 1.07 V once every 18 cycles, the summing node followed, and v1 and v2 swung
+       0.46 to 1.65 V and 0.40 to 1.50 V, which at fast_hot (vcm near 0.96 V) would reach the
+       output stages' saturation.
+     - moderate
+     - vcm is split (R25), and C1 is 4.8 pF, so every step of v1 and v2 is half as large.
+     - Bench early at every corner (vcm_dip, integrator1_headroom, integrator2_headroom, rows
+       of the project's own; untrimmed_error).
+   * - R25
+     - A follower on vcm large enough for the pumped charge takes about 1.5 uA and breaks the
+       active current row, and a 10 mV dip from decoupling alone needs about 41 pF, which the
+       diode stack cannot charge within the settling window.
+     - serious
+     - sc_int2's reference switches sit on vcm_sc, a stack of their own in fe_bias (two bias
+       units into two pairs of unit npn13G2, the current density of vcm's stack) with 5 pF in
+       the modulator. vcm keeps OTA1, OTA2's + input, the dumper and the comparator.
+     - Bench early at every corner (vcm_dip and both headroom rows); bench report
+       (active_current).

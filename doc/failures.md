@@ -418,11 +418,27 @@ slow_cold and failed at fast_hot (signoff sim early, extracted fe_core):
 | fast_hot | 1.000 V | 0.996 to 1.015 V | 0.824 to 1.279 V | -0.031 to 0.289 V | 0.672, -0.666 V | +2.00 C |
 
 vcm_sc had settled by the start of the conversion at both corners, and v1 now spans 0.42 to
-0.46 V. At twice the current density, though, vcm_sc sat 30 mV (slow_cold) and 44 mV
-(fast_hot) above vcm, so the loop held v1's mean about twice that above vcm. The comparator
-weighs v1 - vcm and v2 - vcm through an NMOS pair whose tail starts each decision weak, so the
-decision follows the larger input rather than the sum, and at fast_hot a v1 held 88 mV above
-vcm kept the second integrator's input one-signed until v2 lay on its rail for the whole
-conversion. The fourth attempt keeps the two bias units and puts two unit npn13G2 in parallel
-at each level of the stack (QMS1 to QMS4), so vcm_sc runs at the current density of vcm's own
-stack and sits at vcm.
+0.46 V. At twice the current density, though, vcm_sc sat 30 mV (slow_cold) and 44 mV (fast_hot)
+above vcm, so the loop held v1's mean about twice that above vcm. The comparator adds v1 - vcm
+and v2 - vcm in an NMOS input pair at a small tail current, which is not linear over 88 mV. The
+likely result, which no separate run has shown, is that at fast_hot the comparator settled v1
+below the mean that the second integrator needs, so that integrator's input stayed one-signed
+and v2 lay on its rail for the whole conversion. The fourth attempt keeps the two bias units
+and puts two unit npn13G2 in parallel at each level of the stack (QMS1 to QMS4), so vcm_sc runs
+at the current density of vcm's own stack and sits at vcm.
+
+The fourth attempt (two bias units into two pairs of unit npn13G2, 5 pF on vcm_sc, C1 4.8 pF)
+gave (signoff sim early, extracted fe_core):
+
+| Corner | vcm dip | vcm_sc at edge 50 | vcm_sc | v1 | v2 | Headroom v1, v2 | Untrimmed error |
+|---|---|---|---|---|---|---|---|
+| tt | 2.05 mV | 1.221 V | 1.184 to 1.241 V | 0.787 to 1.516 V | 0.791 to 1.428 V | 0.675, 0.684 V | +0.09 C |
+| fast_hot | 2.53 mV | 0.956 V | 0.902 to 0.975 V | 0.343 to 1.278 V | 0.092 to 1.182 V | 0.192, -0.045 V | +2.03 C |
+
+vcm_sc now starts the conversion within 1 mV of vcm. At fast_hot v1 keeps 0.19 V of headroom,
+but v2 still falls 0.86 V below vcm and leaves its output stage's saturation, so the
+integrator2_headroom row stays open at fast_hot. Its swing there is about twice the swing at
+tt, with mu at 0.57 and the largest I_PTAT steps. Whether v2 reaches that level throughout the
+conversion or only once was not recorded, because the early bench saves no waveform. The next
+step is a larger C1 (a factor of 1.5 leaves v2 near 0.38 V at fast_hot if every swing scales),
+or C_I2 with Cs scaled together, each rerun at all three corners.
