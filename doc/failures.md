@@ -442,3 +442,13 @@ tt, with mu at 0.57 and the largest I_PTAT steps. Whether v2 reaches that level 
 conversion or only once was not recorded, because the early bench saves no waveform. The next
 step is a larger C1 (a factor of 1.5 leaves v2 near 0.38 V at fast_hot if every swing scales),
 or C_I2 with Cs scaled together, each rerun at all three corners.
+
+## OTA2's step residue grew from 8.4 to 14.3 mV
+
+The ota2 bench at tt read a residue of 14.3 mV for its largest step (8.4 mV before the split),
+with the phase margin unchanged at 91 deg. Its stand-in vcm_sc now takes the sampling charge,
+so OTA2's + input no longer moves with the pumped reference, and the bench shows OTA2's own
+settling: int2_n is still 12 mV from vcm at the end of ph2 and settles during ph1. The
+charge on C_I2 is kept while int2_n is isolated in ph1, so the residue moves when v2 settles,
+not where it settles. No row judges the residue. It stays open whether the comparator's
+decision, which follows the falling clock edge, sees part of that settling.
