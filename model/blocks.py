@@ -1,0 +1,396 @@
+"""Block simulations that set the model's parameters"""
+
+import math
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy
+
+from model.netlist import read_subcircuits
+from model.perturb import SWEEP_NODE, Perturbation
+
+FRONT_END_CELLS = ("fe_core", "fe_bias", "fe_ota", "fe_startup", "ctat_source")
+TEMPERATURES_C = (-20.0, -5.0, 10.0, 27.0, 45.0, 62.0, 80.0, 95.0, 110.0)
+TEMPERATURE_STEP_C = 9.0
+RESISTOR_SAMPLES = 2000
+# At most two ngspice processes at once; MODEL_WORKERS=1 runs one at a time
+WORKERS = int(os.environ.get("MODEL_WORKERS", "2"))
+CHARGE_FIGURE = re.compile(r"^(ptat|ctat)_charge_error_pct = (\S+)\s*$", re.MULTILINE)
+PERTURBATION_NODE = re.compile(r"pert_sweep|\.p[gder]_x")
+NAN_OR_ERROR = re.compile(r"^(Error|.*\bnan\b|.*simulation\(s\) aborted)", re.MULTILINE | re.IGNORECASE)
+
+
+class SimulationError(Exception):
+    pass
+
+
+@dataclass
+class Setup:
+    """What signoff hands a command bench: the corner's header, the netlist and a folder to work in."""
+    header: Path
+    netlist: Path
+    folder: Path
+    root: Path
+    userinit: Path
+    corner: str
+    vdd: float
+    temperature: float
+    vddd: float
+    header_text: str = field(init=False)
+    netlist_text: str = field(init=False)
+
+    def __post_init__(self):
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SimulationError(f"no file at {path}")
+        self.header_text = self.header.read_text()
+        self.netlist_text = self.netlist.read_text()
+        self.cells = read_subcircuits(self.netlist_text)
+
+    @classmethod
+    def from_environment(cls, root=None):
+        environment = os.environ
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+                   if not environment.get(name)]
+        if missing:
+            raise SimulationError("not run by signoff: " + ", ".join(missing) + " unset")
+        folder = Path(environment["SIGNOFF_DIR"])
+        userinit = find_userinit(folder)
+        return cls(Path(environment["SIGNOFF_HEADER"]), Path(environment["SIGNOFF_NETLIST"]), folder,
+                   Path(root or os.getcwd()).resolve(), userinit, environment.get("SIGNOFF_CORNER", "unknown"),
+                   float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"]),
+                   float(environment.get("SIGNOFF_VDDD", "1.2")))
+
+    def header_at(self, temperature, extra_options=""):
+        """The corner's header at another die temperature."""
+        text, count = re.subn(r"^\.temp\s+\S+", f".temp {temperature:g}", self.header_text, flags=re.MULTILINE)
+        if count != 1:
+            raise SimulationError("the header does not set .temp exactly once")
+        if extra_options:
+            text += f"\n.option {extra_options}\n"
+        return text
+
+    def library(self, name):
+        """The .lib section that the header selects from one of the kit's corner files."""
+        match = re.search(rf"^\.lib\s+(\S*{name})\s+(\S+)", self.header_text, re.MULTILINE | re.IGNORECASE)
+        if not match:
+            raise SimulationError(f"the header loads no {name}")
+        return Path(match.group(1)), match.group(2)
+
+
+def find_userinit(folder):
+    """The .spiceinit that signoff writes for its runs, which loads the kit's OSDI models."""
+    for parent in [folder] + list(folder.parents):
+        candidate = parent / "spice" / ".spiceinit"
+        if candidate.is_file():
+            return candidate.parent
+    raise SimulationError(f"no spice/.spiceinit above {folder}")
+
+
+def run_deck(setup, name, text, outputs=()):
+    """Run one deck in batch mode and return its log; fail on an error, a NaN or a missing output."""
+    folder = setup.folder / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(setup.userinit))
+    print(f"model: simulating {name}", flush=True)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, env=environment)
+    log_text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {result.returncode} (see {log})")
+    problem = NAN_OR_ERROR.search(log_text)
+    if problem:
+        raise SimulationError(f"{name}: {problem.group(0).strip()} (see {log})")
+    for output in outputs:
+        if not (folder / output).is_file():
+            raise SimulationError(f"{name}: wrote no {output} (see {log})")
+    return log_text
+
+
+def run_all(setup, jobs):
+    """Run (name, text, outputs) decks, two at a time."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(run_deck, setup, *job) for job in jobs]
+        return [future.result() for future in futures]
+
+
+LOADED_FRONT_END = """
+.include {root}/spice/frontend.spice
+.include {root}/benches/frontend_loads.inc
+vvdda vdda 0 {{vdd}}
+ven en 0 {{vdd}}
+venb en_b 0 0
+xfront vdda en en_b vbp vcm vbe iptat ictat frontend_loaded
+"""
+
+# Fall back on a power-up transient where Newton fails, as the loop bench does
+POWER_UP = "optran 1 0 0 10n 150u 20u"
+
+OUTPUT_VECTORS = ("v.xfront.vsum#branch v.xfront.vctat#branch v(vbe) v(xfront.xfe.xcore.q1) "
+                  "v(xfront.xfe.xcore.q8) v(xfront.xfe.xcore.rtop) v(xfront.xfe.rctat) v(vcm)")
+OUTPUT_COLUMNS = ("iptat", "ictat", "vbe", "q1", "q8", "rtop", "rctat", "vcm")
+TOP_NODES = {"vbp", "vcm", "vbe", "iptat", "ictat"}
+FRONT_END_NODES = {"vgn", "d2", "vref", "vref_filtered", "vgp", "vcn", "vcp", "rctat"}
+LOAD_NODES = {"sum_mid", "dump_mid", "dump_ref", "dump_gate", "bias_sink"}
+
+
+def corner_guesses(root):
+    """The loop bench's operating-point guesses for the three corners, moved into the loaded front end."""
+    text = (root / "benches" / "loop.inc").read_text()
+    try:
+        block = text[text.index(".param cold"):text.index(".control")]
+    except ValueError:
+        raise SimulationError("benches/loop.inc has no corner guesses") from None
+
+    def rename(match):
+        name = match.group(1)
+        head = name.split(".")[0]
+        if name in TOP_NODES:
+            return f"v({name})"
+        if name in FRONT_END_NODES or head in ("xcore", "xbias", "xota", "xctat", "xstart"):
+            return f"v(xfront.xfe.{name})"
+        if name in LOAD_NODES or head in ("xsum_top", "xsum_bottom", "xdump_top", "xdump_bottom"):
+            return f"v(xfront.{name})"
+        return ""
+
+    lines = []
+    for line in block.splitlines():
+        if line.startswith("*"):
+            continue
+        line = re.sub(r"v\(([^)]+)\)=(\{[^}]*\}|\S+)", lambda match: (rename(match) + "=" + match.group(2))
+                      if rename(match) else "", line)
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def saved_nodes(path):
+    """A .nodeset of every circuit node of an operating point that a deck wrote."""
+    vectors = read_ascii_raw(path)
+    lines = [f"+ {name}={values[-1]:.10g}" for name, values in vectors.items()
+             if name.startswith("v(") and "#" not in name]
+    if not lines:
+        raise SimulationError(f"{path} holds no node voltages")
+    return ".nodeset\n" + "\n".join(lines)
+
+
+def sweep_deck(setup, perturbation, temperature, guesses, previous=None):
+    """At the corner's own temperature the operating point comes from the guesses. Elsewhere the
+    temperature is stepped from the last one solved, because Newton from a guess fails at 110 C
+    with typical and slow npn13G2 and so does the power-up transient."""
+    if previous is None:
+        analysis = ["op", "set filetype=ascii", f"write op_{temperature:g}.raw",
+                    f"save {OUTPUT_VECTORS}", f"dc vsweep 0 {perturbation.last_index} 1"]
+        start = temperature
+    else:
+        steps = max(1, math.ceil(abs(temperature - previous) / TEMPERATURE_STEP_C))
+        step = f"temp {previous:g} {temperature:g} {(temperature - previous) / steps:.9g}"
+        analysis = [f"dc {step}", "set filetype=ascii", f"write op_{temperature:g}.raw",
+                    f"save {OUTPUT_VECTORS}", f"dc {step} vsweep 0 {perturbation.last_index} 1"]
+        start = previous
+    return "\n".join([
+        f"Front-end operating point with mismatch steps at {temperature:g} C",
+        setup.header_at(start),
+        ".include perturbed.spice",
+        LOADED_FRONT_END.format(root=setup.root),
+        f"vsweep {SWEEP_NODE} 0 0",
+        guesses,
+        ".control",
+        "set num_threads=1",
+        POWER_UP,
+        *analysis,
+        f"wrdata sweep_{temperature:g}.txt {OUTPUT_VECTORS}",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def read_sweep(path, names, temperature, stepped):
+    """wrdata writes a scale column before every vector; a stepped sweep repeats the temperature steps
+    at every perturbation step, and only the last temperature counts."""
+    data = numpy.atleast_2d(numpy.loadtxt(path))
+    if data.shape[1] != 2 * len(names):
+        raise SimulationError(f"{path}: {data.shape[1]} columns, expected {2 * len(names)}")
+    if stepped:
+        data = data[numpy.abs(data[:, 0] - temperature) < 1e-6]
+    return {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
+
+
+@dataclass
+class SweepResult:
+    temperature: float
+    columns: dict
+
+    def base(self, name):
+        return float(self.columns[name][1])
+
+    def value(self, name, index):
+        return float(self.columns[name][index])
+
+
+def check_sweep(result, perturbation):
+    columns = result.columns
+    count = len(columns["iptat"])
+    if count != perturbation.last_index + 1:
+        raise SimulationError(f"{result.temperature:g} C: {count} sweep points, expected {perturbation.last_index + 1}")
+    if result.base("iptat") < 0.2e-6 or result.base("ictat") < 0.2e-6:
+        raise SimulationError(f"{result.temperature:g} C: the front end sits at {result.base('iptat'):.3g} A "
+                              f"and the CTAT source at {result.base('ictat'):.3g} A, not running")
+    for name in ("iptat", "ictat"):
+        first, second, last = columns[name][0], columns[name][1], columns[name][-1]
+        if max(abs(first - second), abs(last - second)) > 2e-6 * abs(second):
+            raise SimulationError(f"{result.temperature:g} C: {name} returns to {last:.9g} A after the steps, "
+                                  f"not {second:.9g} A, so the sweep did not hold one operating point")
+
+
+def chain(setup, perturbation, temperatures, guesses, previous=None):
+    """Solve each temperature from the operating point of the one before it."""
+    folder = setup.folder / "model"
+    for temperature in temperatures:
+        name = f"sweep_{temperature:g}"
+        run_deck(setup, name, sweep_deck(setup, perturbation, temperature, guesses, previous),
+                 [f"{name}.txt", f"op_{temperature:g}.raw"])
+        guesses = saved_nodes(folder / f"op_{temperature:g}.raw")
+        previous = temperature
+
+
+def front_end_sweeps(setup, perturbation, temperatures=TEMPERATURES_C):
+    """Operating point and every mismatch step at each temperature, starting at the corner's own."""
+    folder = setup.folder / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "perturbed.spice").write_text(perturbation.netlist_text())
+    start = min(temperatures, key=lambda value: abs(value - setup.temperature))
+    upward = sorted(value for value in temperatures if value >= start)
+    downward = sorted((value for value in temperatures if value < start), reverse=True)
+    guesses = corner_guesses(setup.root)
+    chain(setup, perturbation, [start], guesses)
+    start_nodes = saved_nodes(folder / f"op_{start:g}.raw")
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = [pool.submit(chain, setup, perturbation, part, start_nodes, start) for part in (upward[1:], downward) if part]
+        for job in jobs:
+            job.result()
+    results = []
+    for temperature in temperatures:
+        columns = read_sweep(folder / f"sweep_{temperature:g}.txt", OUTPUT_COLUMNS, temperature, temperature != start)
+        result = SweepResult(temperature, columns)
+        check_sweep(result, perturbation)
+        results.append(result)
+    return results
+
+
+def resistor_deck(setup, width, length):
+    """Independent rppd units with the kit's mismatch, each fed by 1 uA."""
+    path, section = setup.library("cornerRES.lib")
+    lines = [f"rppd mismatch at w {width * 1e6:g} um, l {length * 1e6:g} um",
+             f".lib {path} {section}_mismatch", ".option seed=11", ".temp 27"]
+    for index in range(RESISTOR_SAMPLES):
+        lines.append(f"i{index} 0 n{index} 1u")
+        lines.append(f"xr{index} n{index} 0 0 rppd w={width:.6g} l={length:.6g} m=1 b=0")
+    lines += [".control", "set num_threads=1", "op", "wrdata resistors.txt " +
+              " ".join(f"v(n{index})" for index in range(RESISTOR_SAMPLES)), ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def resistor_sigma(setup, width, length):
+    """Relative sigma of one rppd unit, drawn by the kit's own mismatch model."""
+    run_deck(setup, "rppd_mismatch", resistor_deck(setup, width, length), ["resistors.txt"])
+    data = numpy.loadtxt(setup.folder / "model" / "resistors.txt")
+    values = numpy.atleast_1d(data)[1::2]
+    if len(values) != RESISTOR_SAMPLES or numpy.any(values <= 0):
+        raise SimulationError("the rppd mismatch run returned no usable resistances")
+    return float(numpy.std(values) / numpy.mean(values))
+
+
+NOISE_DECK = """Front-end noise at {temperature:g} C
+{header}
+.include {netlist}
+{loads}
+{guesses}
+* Output: the bitstream mean's deviation, a noiseless combination of both output currents
+bmu mu_out 0 v={ictat:.9e}/{total2:.9e}*i(v.xfront.vsum)-{iptat:.9e}/{total2:.9e}*i(v.xfront.vctat)
+vnoise_input noise_input 0 dc 0 ac 1
+rnoise_input noise_input 0 1
+.control
+set num_threads=1
+{power_up}
+noise v(mu_out) vnoise_input dec 10 0.1 10meg 1
+setplot noise1
+set filetype=ascii
+write noise_{temperature:g}.raw all
+setplot noise2
+print all
+.endc
+.end
+"""
+
+
+def noise_temperatures(setup):
+    """Noise needs its own operating point, which Newton does not reach at 110 C unless the corner
+    itself is hot (the stepped sweep above cannot serve an AC or noise analysis), so the hot end
+    is 95 C at the other corners."""
+    hot = TEMPERATURES_C[-1] if setup.temperature >= TEMPERATURES_C[-1] else TEMPERATURES_C[-2]
+    return (TEMPERATURES_C[0], 27.0, hot)
+
+
+def noise_deck(setup, temperature, iptat, ictat):
+    guesses = saved_nodes(setup.folder / "model" / f"op_{temperature:g}.raw")
+    guesses = "\n".join(line for line in guesses.splitlines() if not PERTURBATION_NODE.search(line))
+    return NOISE_DECK.format(temperature=temperature, header=setup.header_at(temperature), netlist=setup.netlist,
+                             guesses=guesses,
+                             loads=LOADED_FRONT_END.format(root=setup.root), ictat=ictat, iptat=iptat,
+                             total2=(iptat + ictat) ** 2, power_up=POWER_UP)
+
+
+def read_ascii_raw(path):
+    """Vectors of an ngspice ascii raw file, by name."""
+    lines = Path(path).read_text(errors="replace").splitlines()
+    try:
+        variables_at = lines.index("Variables:")
+        values_at = lines.index("Values:")
+    except ValueError:
+        raise SimulationError(f"{path} is not an ascii raw file") from None
+    names = [line.split("\t")[2] for line in lines[variables_at + 1:values_at]]
+    numbers = []
+    for line in lines[values_at + 1:]:
+        fields = line.split()
+        if not fields:
+            continue
+        numbers.append(float(fields[-1]))
+    if len(numbers) % len(names):
+        raise SimulationError(f"{path}: {len(numbers)} values for {len(names)} vectors")
+    table = numpy.array(numbers).reshape(-1, len(names))
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def front_end_noise(setup, operating_points):
+    """operating_points: {temperature: (iptat, ictat)}. Returns {temperature: raw vectors} and the logs."""
+    jobs = [(f"noise_{temperature:g}", noise_deck(setup, temperature, *currents), [f"noise_{temperature:g}.raw"])
+            for temperature, currents in operating_points.items()]
+    logs = run_all(setup, jobs)
+    spectra = {temperature: read_ascii_raw(setup.folder / "model" / f"noise_{temperature:g}.raw")
+               for temperature in operating_points}
+    return spectra, dict(zip(operating_points, logs))
+
+
+def charge_per_bit(setup):
+    """Charge of a bit 0 and a bit 1 against I T, from the charge bench's deck at the corner's own temperature."""
+    deck = (setup.root / "benches" / "charge.sp").read_text().replace("$ROOT", str(setup.root))
+    title, rest = deck.split("\n", 1)
+    text = f"{title}\n{setup.header_text}\n.include {setup.netlist}\n{rest}"
+    log = run_deck(setup, "charge", text)
+    found = {"ptat": [], "ctat": []}
+    for name, value in CHARGE_FIGURE.findall(log):
+        found[name].append(float(value))
+    if not found["ptat"] or not found["ctat"]:
+        raise SimulationError("the charge deck printed no charge errors")
+    return {name: float(numpy.mean(values)) / 100 for name, values in found.items()}
