@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import sys
 import threading
 from pathlib import Path
@@ -13,9 +14,22 @@ from scripts.report_error import ReportError, pick, read_results
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
+def inline(text, root):
+    """Write the project's own includes out, with $ROOT replaced, since d_cosim reads its
+    arguments as they stand and ngspice lowers the case of anything it could expand."""
+    lines = []
+    for line in text.splitlines():
+        match = re.match(r"^\.include\s+\$ROOT/(\S+)\s*$", line, re.IGNORECASE)
+        if match:
+            lines.append(inline((root / match.group(1)).read_text(), root))
+        else:
+            lines.append(line.replace("$ROOT", str(root)))
+    return "\n".join(lines)
+
+
 def report_deck(setup):
     """The report bench's deck on the netlist that signoff gives this bench."""
-    deck = (setup.root / "benches" / "report.sp").read_text().replace("$ROOT", str(setup.root))
+    deck = inline((setup.root / "benches" / "report.sp").read_text(), setup.root)
     title, rest = deck.split("\n", 1)
     return f"{title}\n{setup.header_text}\n.include {setup.netlist}\n.include {STANDARD_CELLS}\n{rest}"
 

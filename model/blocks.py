@@ -21,7 +21,8 @@ RESISTOR_SAMPLES = 2000
 WORKERS = int(os.environ.get("MODEL_WORKERS", "2"))
 CHARGE_FIGURE = re.compile(r"^(ptat|ctat)_charge_error_pct = (\S+)\s*$", re.MULTILINE)
 PERTURBATION_NODE = re.compile(r"pert_sweep|\.p[gder]_x")
-NAN_OR_ERROR = re.compile(r"^(Error|.*\bnan\b|.*simulation\(s\) aborted)", re.MULTILINE | re.IGNORECASE)
+NAN_OR_ERROR = re.compile(r"^(Error|.*\bnan\b|.*simulation\(s\) aborted|.*Unable to open input file|.*Timestep too small)",
+                          re.MULTILINE | re.IGNORECASE)
 
 
 class SimulationError(Exception):
@@ -100,7 +101,8 @@ def run_deck(setup, name, text, outputs=()):
     deck.write_text(text)
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(setup.userinit))
+    # ngspice lowers the case of a deck, so $ROOT in an included file is looked up as root
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(setup.userinit), ROOT=str(setup.root), root=str(setup.root))
     print(f"model: simulating {name}", flush=True)
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,

@@ -37,8 +37,7 @@ commit 2842121 with an empty HOME (`bash .ci/run` on this 8-core machine), excep
 names another run. fe_core is its extracted layout in every bench (signoff's extraction of
 layout/fe_core.tcl); every other cell is its xschem schematic. The drawn fe_core is also judged
 on its own in signoff/fe_core.toml (see below). The logic figures come from Icarus and the stock
-flow in the same run. No row of the model has been simulated yet, because the model is not
-built.
+flow in the same run. The model's rows come from other runs, named below the table.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -53,9 +52,14 @@ built.
 | Loop recovery after a 1 us kick on vgn or vbp (recovery), worse kick | 100 us max | 75.6 us | 97.3 us | 61.5 us | met |
 | Trimmed front-end error at 110 C, 3 sigma of 20 samples (mismatch) | +-2 C | +1.85 C | -1.87 C | +2.44 C | met at tt (the specification's row); missed at fast_hot, pending |
 | Trimmed front-end error at -20 C, 3 sigma of 20 samples (mismatch) | +-2 C | +1.67 C | +2.11 C | +1.40 C | met at tt (the specification's row); missed at slow_cold, pending |
-| Trimmed inaccuracy, resolution, model agreement | | | | | not built, pending |
+| Trimmed inaccuracy after a 27 C trim, abs(mean) + 3 sigma (model) | 2 C max | 2.57 C | | | missed, pending (a refit to a = 8.75 gives 1.87 C) |
+| Resolution, 512-cycle conversion, estimate from .noise (model) | 0.05 C max | 0.026 C | | | met at tt |
+| Model minus transistors at 27 C (agreement) | +-0.3 C | | | | pending |
 
-The same run met the crossing cases kept as rows: start-up in 40.5 us at slow_cold with vdda
+The model's rows at tt come from `signoff sim signoff/husotherm.toml model --corner tt` on commit
+e542561 (model, extracted fe_core), not from the CI run; doc/model.md describes the model and
+doc/error_budget.md gives its budget source by source. The same CI run met the crossing cases
+kept as rows: start-up in 40.5 us at slow_cold with vdda
 3.63 V, and loop and CTAT phase margins of 58.9 and 60.7 deg at fast_hot with vdda 2.97 V.
 The early result decoded 1747, -1299 and 7173 codes (1/64 C) at tt, slow_cold and fast_hot, in
 1,190, 1,155 and 1,145 s of CPU (ngspice's rusage), against 15 minutes planned. The report
@@ -88,7 +92,9 @@ co-simulation, draws and extracts fe_core, runs the unit tests of the project's 
 refits A and B from a front-end temperature sweep at typical, with the CTAT source's loop
 closed, and rewrites rtl/husotherm_conversion.svh. `make crossings` runs each block's shortest
 bench at four crossings of the specification's ranges (crossings/husotherm_crossings.toml) and
-writes doc/crossings.md, misses included.
+writes doc/crossings.md, misses included. `make budget` runs the model bench at typical and
+writes doc/error_budget.md from it, and `make model-conversion` then refits A and B from the
+model into rtl/husotherm_conversion.svh.
 
 ## Drawn front-end core
 
@@ -147,7 +153,7 @@ signal units became unit devices in the schematic; the layout itself did not cha
 | benches/ | ngspice decks and the logic bench script |
 | flow/ | the stock OpenROAD flow for the logic |
 | scripts/ | conversion fit and sweep, report decoding, trimmed mismatch error, crossing runs |
-| model/ | the decimator reference and the conversion sweep it fits |
+| model/ | the sensor model (block runs, mismatch, noise, modulator, budget, agreement), the decimator reference and the conversion sweep |
 | layout/ | the Magic script that draws fe_core, its PCell step and the picture script |
 | tests/ | unit tests, Icarus benches and their cases |
 | crossings/ | the configuration with the crossing corners |

@@ -371,3 +371,43 @@ slow_cold and 2.44 C at 110 C at fast_hot. The sigma is the same at every corner
 above the 0.1 C of curvature that the plan budgets. The process corners tilt it: -0.49 and
 +1.16 C at slow_cold, +1.06 and +0.46 C at fast_hot. The bow depends on a, the ratio of
 R_CTAT to R_PTAT, which the Python model refits; not mended yet, listed in signoff/pending.
+
+## Model's front-end runs found no operating point from a power-up transient
+
+The first model decks started every temperature from a power-up transient alone (optran with
+no guesses) and stopped at 27 C, tt, with 'timestep too small' after the npn13G2 thermal
+limiter received NaN. Tolerances tightened to reltol 1e-7 for the mismatch steps failed the same
+way. The model now solves the corner's own temperature from the loop bench's operating-point
+guesses, which Newton takes in one run of a few seconds, and keeps the header's tolerances: the
+unperturbed points before and after the 135 mismatch steps agree within 2e-9 of each current.
+
+## Newton found no operating point at 110 C with typical npn13G2
+
+From the settled node voltages of 95 C, and even with the power-up transient as fallback, the
+model's 110 C run at tt failed (thermal limiter NaN, then 'timestep too small'), as the loop
+bench notes for typical and slow npn13G2. A jump from 27 C to 110 C failed too, while 18 C steps
+converged. A DC sweep with the temperature as its inner variable, from the last temperature
+solved, converges at every step and keeps each mismatch step at the target temperature. A first
+version swept the temperature outside the mismatch steps, which repeated the power-up transient
+at every temperature and ran for over 10 minutes before it was stopped. Still open: a noise run
+needs its own operating point, so the hot end of the noise estimate is 95 C at tt and slow_cold.
+
+## Trimmed inaccuracy of 2.57 C at tt with a = 8.5
+
+The model bench at tt (extracted fe_core) gives 2.57 C (|mean| + 3 sigma) at 110 C and 1.68 C at
+-20 C after the 27 C trim, against the 2 C row. The nominal sensor reads +0.69 C at 110 C and
++0.63 C at -20 C after the trim, a bow that a choice of A alone cannot remove, and per-device
+mismatch (1.37 C) and the global saturation-current spread (1.24 C) add to it at 110 C. The
+refit of the whole 3-sigma error over R_CTAT units gave, at tt with quantization left out:
+68 units 1.99 C (A alone refitted), 69 units 1.90 C, 70 units 1.87 C, 71 units 1.89 C,
+72 units 1.90 C. 70 units (a = 8.75) is chosen, 1.87 C through the modulator and the logic. The
+count changes in fe_core and its layout, and the conversion header is regenerated from the model
+after that lands; the row stays pending until then.
+
+## Report deck lost its co-simulated logic in a command bench
+
+Run from the agreement bench, the report deck stopped with '$root/build/logic/husotherm_cosim.vvp:
+Unable to open input file'. signoff writes $ROOT out in a deck bench's included files, while in a
+command bench ngspice reads the include as it stands and lowers its case. The agreement bench
+now writes the project's includes of the report deck out with $ROOT replaced, and the model's
+runs fail on that message.

@@ -1,0 +1,149 @@
+# Sensor model
+
+The model in model/ turns block simulations of one corner into the figures that the
+specification judges on the model: the trimmed inaccuracy, the resolution and, with the
+transistors beside it, the agreement at 27 C. Every parameter comes from ngspice runs of the
+netlist that signoff gives the bench, at the bench's corner, so a change of a device size, a unit
+count or a corner reaches the model without an edit.
+
+## Equations
+
+The front end is described by what it is measured to do, not by the ideal formulas.
+
+    I_PTAT = dVBE / R_PTAT        dVBE = V(q1) - V(q8), simulated
+    I_CTAT = VBE / R_CTAT         VBE = V(vbe) of Q_C, simulated
+    mu = I_PTAT (1 + e_P) / (I_PTAT (1 + e_P) + I_CTAT (1 + e_C))
+    T = A mu - B + trim
+
+R_PTAT and R_CTAT are the effective values dVBE / I_PTAT and VBE / I_CTAT of the same run, so
+every offset of the real circuit stays in them. e_P and e_C are the charge errors of a bit 0 and
+a bit 1 at the summing node, taken from the charge bench's deck at the corner's own
+temperature. Another R_CTAT unit count scales I_CTAT by the ratio of counts and keeps VBE as
+simulated (model/equations.py).
+
+The modulator (model/modulator.py) is simulated bit by bit from reset over the 562 cycles of a
+report. Its coefficients come from the netlist and the kit's cap_cmim densities at the corner:
+C1 from spice/modulator.spice, C_S / C_I2 from sc_int2, and k from the widths of the
+comparator's v1 and v2 devices. At tt they give k / (C_S / C_I2) = 1.997, within 0.2 % of the
+ratio of 2 that makes the noise transfer (1 - z^-1)^2. The bits go through the decimator's
+sinc2 weights and the logic's integer conversion (model/decimator.py), so the model decodes
+exactly as the logic does.
+
+## Block runs
+
+The model bench (`python3 -m model.bench`, a command bench) runs these decks in
+$SIGNOFF_DIR/model, at most two at a time:
+
+| Run | What it gives |
+|---|---|
+| rppd_mismatch | sigma of one rppd unit at the drawn size, from 2000 units of the kit's mismatch library |
+| sweep_T at 9 temperatures from -20 to 110 C | operating point of the loaded front end (benches/frontend_loads.inc) and every mismatch step |
+| charge | charge per bit of I_PTAT and I_CTAT through dac_steer, OTA1 and the dumper |
+| noise_T at -20 C, 27 C and the hot end | .noise of the loaded front end with the CTAT source |
+
+The first sweep solves the corner's own temperature from the loop bench's operating-point
+guesses. Each further temperature is reached by a DC sweep of the temperature from the last one
+solved, because Newton from any guess, even the settled values, fails at 110 C with typical and
+slow npn13G2. For the same reason the noise at the hot end is taken at 95 C at tt and slow_cold
+and at 110 C at fast_hot.
+
+### Mismatch steps
+
+Every matched group of fe_core, fe_bias, fe_ota, fe_startup and ctat_source gets sources on one
+of its units, in a copy of the netlist, and a DC sweep switches each source on alone at its 1-sigma
+value:
+
+| Device | Source | 1 sigma per unit |
+|---|---|---|
+| sg13_hv MOS | voltage in series with the gate | threshold: 7 mV um (NMOS), 4.5 mV um (PMOS), over sqrt(W L) |
+| sg13_hv MOS | current beside the channel, a fraction of the drain current | current factor 0.5 % um (NMOS), 0.4 % um (PMOS), over sqrt(W L), with the kit's 3 nm width and length draws |
+| npn13G2 | current beside the unit, a fraction of its emitter current | 10 % of area per instance |
+| rppd | voltage in series, a fraction of the unit's own voltage | measured by rppd_mismatch (0.239 % at 1 um by 52 um) |
+| all npn13G2 at once | as the unit source, both signs | global saturation current, 8.7 % (hbt_typ_stat) |
+
+The kit's constants are read from its mismatch and statistical libraries. Units in parallel, or
+in one series chain of rppd, share one step, because each carries the same current. The
+sweep returns to its first operating point after the last step within 2e-6 of each current,
+or the bench fails.
+
+### Monte Carlo
+
+2000 fixed-seed draws give every unit its own normal draw and one global saturation-current
+draw, whose effect is taken as a quadratic through its two steps. Each draw's mu at every
+temperature goes through the modulator and the logic, and a one-point trim at 27 C in steps of
+1/64 C is applied. The trimmed inaccuracy is the largest |mean| + 3 sigma over the
+temperatures, so the systematic bow is in it.
+
+## Noise
+
+The noise run's output is a noiseless source that forms the deviation of mu from both output
+currents, so their correlation is kept. Its density is integrated from 1 Hz up through
+|H(f)|^2 = sinc^2(f T) D_256(f T)^4, the response of a 512-cycle sinc2 conversion of a
+continuously integrated input, where D_256 is the 256-cycle box that each sinc stage applies.
+ngspice has no periodic noise analysis, so this is an estimate from .noise. Quantization is the
+rms of decoded against true mu over a band of 0.004 around the operating mu, added in RSS.
+
+The kit's rppd makes noise in .noise without any flag: each unit shows body thermal noise
+and 1/f noise. The bench counts the rppd instances with a non-zero contribution
+(rppd_with_noise, 79 of the 79 in the front end at tt).
+
+## Figures at tt
+
+All from `signoff sim signoff/husotherm.toml model --corner tt` (model, extracted fe_core, the
+other cells' schematics), with the logic's conversion of today (A = 654.61 C, a = 8.5):
+
+| Figure | Value |
+|---|---|
+| I_PTAT, I_CTAT at 27 C | 512.3 nA, 648.9 nA |
+| dVBE at 27 C | 55.04 mV, 2.34 % above (kT/q) ln 8 |
+| Charge error of a bit 0, a bit 1 | +0.016 %, -0.011 % |
+| Trimmed inaccuracy, abs(mean) + 3 sigma, worst at 110 C | 2.57 C |
+| at -20 C | 1.68 C |
+| Systematic bow after the trim, -20 C and 110 C | +0.63 C, +0.69 C |
+| Mismatch alone, 3 sigma, -20 C and 110 C | 0.87 C, 1.39 C |
+| Resolution, estimate from .noise, worst (-20 C) | 0.026 C rms (flicker 0.024, thermal 0.009, quantization 0.008) |
+
+The source-by-source budget is in the error budget document, which `make budget` writes.
+
+### Model against the mismatch bench
+
+The mismatch bench draws 20 samples of the same per-device mismatch. Its last CI run gave 1.39 C
+at 110 C and 0.95 C at -20 C (3 sigma). The 95 % chi-square interval of a 20-sample sigma is
+0.76 to 1.46 times the sample figure, 1.06 to 2.03 C at 110 C and 0.72 to 1.39 C at -20 C. The
+model's 1.39 C and 0.87 C lie inside both, so no source that the samples draw is missing. The
+part of the bench's figure that the third design review could not place comes from the
+npn13G2 units of the PTAT pair and of Q_C (Q1 0.41 C, Q8 0.15 C and Q_C 0.50 C at 110 C), which
+that review's split did not count.
+
+## Refit of a, A and B
+
+The refit (sensor.refit) searches R_CTAT from 56 to 80 units against the 8 units of R_PTAT, and
+for each count the A that makes the largest |mean| + 3 sigma of the trimmed error smallest, with
+B set so that the nominal sensor reads 27 C at 27 C. Another count is evaluated on today's circuit
+by scaling I_CTAT. At tt (same run as above, mismatch and global spread included, quantization
+left out of the search):
+
+| R_CTAT units | a | A (C) | Largest trimmed error (C) |
+|---|---|---|---|
+| 68 (today) | 8.5 | 650.13 | 1.99 |
+| 69 | 8.625 | 649.52 | 1.90 |
+| 70 | 8.75 | 649.36 | 1.87 |
+| 71 | 8.875 | 649.64 | 1.89 |
+| 72 | 9.0 | 649.94 | 1.90 |
+
+70 units is chosen. Through the modulator and the logic it gives 1.87 C (refit_trimmed_error_c),
+against 2.57 C with today's a and conversion. The search favours a bow at the cold end, where
+the mismatch is smaller: with 70 units the nominal error after the trim is +0.78 C at -20 C and
+-0.03 C at 110 C.
+
+`make model-conversion` writes rtl/husotherm_conversion.svh from the model results of
+`make budget` for the circuit's own R_CTAT count (`--search` also picks the count). The header
+is to be regenerated once R_CTAT has its new count in fe_core and its layout.
+
+## Agreement
+
+The agreement bench (`python3 -m model.agreement`) runs the model's block runs at tt and 27 C
+beside a whole 562-cycle report of the extracted core (benches/report.sp, with the logic in
+d_cosim), and prints delta_c, the model's decoded temperature of the whole report minus the
+transistors', both at trim 0. `--report-log FILE` decodes an existing report log instead, for
+development.
