@@ -79,7 +79,7 @@ def mu_shift(mu, ptat, ctat):
 def draw(devices, up, down, draws=DRAWS, seed=SEED, include_global=True):
     """Relative I_PTAT and I_CTAT changes of each draw at each temperature, every unit drawn alone."""
     generator = numpy.random.default_rng(seed)
-    count = len(devices[0].ptat)
+    count = len(up[0])
     ptat = numpy.zeros((draws, count))
     ctat = numpy.zeros((draws, count))
     for device in devices:

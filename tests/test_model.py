@@ -223,3 +223,30 @@ def test_missing_raw_fails():
 def test_delta_is_model_minus_transistors():
     assert delta(1747, 1740) == pytest.approx(7 / 64)
     assert delta(1740, 1747) == pytest.approx(-7 / 64)
+
+
+# Refit
+
+def synthetic_model(curvature):
+    """A sensor whose VBE bends by curvature volts at both ends, with no mismatch."""
+    temperatures = numpy.array([-20.0, 27.0, 110.0])
+    delta_vbe = ideal_delta_vbe(temperatures)
+    vbe = 0.59 - 1.5e-3 * (temperatures - 27) + curvature * ((temperatures - 27) / 70) ** 2
+    front = FrontEnd(temperatures, delta_vbe, vbe, delta_vbe / 100e3, vbe / 850e3, 8, 68)
+    zero = (numpy.zeros(3), numpy.zeros(3))
+    return sensor.Model("tt", front, temperatures, [], zero, zero, COEFFICIENTS, {}, {})
+
+
+@pytest.mark.parametrize("curvature", [-0.004, 0.004])
+def test_refit_finds_the_count_with_the_least_error(curvature):
+    model = synthetic_model(curvature)
+    best = sensor.refit(model)
+    errors = {count: sensor.refit(model, count)["worst_c"] for count in range(56, 81)}
+    assert best["worst_c"] == pytest.approx(min(errors.values()))
+    assert best["ctat_units"] == min(errors, key=errors.get)
+
+
+def test_refit_of_the_circuit_count_reads_27_at_27():
+    model = synthetic_model(0.0)
+    best = sensor.refit(model, 68)
+    assert best["gain"] * model.nominal_mu(68)[1] - best["offset"] == pytest.approx(27.0)
