@@ -411,3 +411,25 @@ Unable to open input file'. signoff writes $ROOT out in a deck bench's included 
 command bench ngspice reads the include as it stands and lowers its case. The agreement bench
 now writes the project's includes of the report deck out with $ROOT replaced, and the model's
 runs fail on that message.
+
+## Model and transistors differ by -0.53 C at 27 C
+
+The agreement bench at tt (build/model/agreement, extracted fe_core) decoded the whole report of
+the transistors as 1747 codes (27.297 C, weighted sum 28972 of 65536) and the model as 1713 codes
+(26.766 C, weighted sum 28919), so delta_c is -0.53 C against the 0.3 C row. The model's mu is
+0.44125 with the charge bench's errors of a bit (+0.016 % and -0.011 %), and its modulator
+decodes it within 1e-5. The transistors' mu is 8.1e-4 higher, a 0.33 % larger I_PTAT to I_CTAT
+ratio than the loaded front end and the charge bench show. The difference comes from the
+whole modulator in operation, which neither block run contains: the movement of vcm and the
+summing node with the bit pattern (third design review, R22) is the likely cause, and the
+split of vcm, in work elsewhere, changes it. Open: a block run that gives the model this
+effect, or its removal in the circuit; the row stays pending.
+
+## Model bench found no operating point at 110 C at slow_cold
+
+At slow_cold the stepped temperature sweep from 95 C needed the power-up transient at every
+step, and at 107.5 C that failed with 'timestep too small' on an npn13G2 of Q8 (steps of
+7.5 C and of 2.5 C alike). With self-heating switched off in a copy of the deck (selft=0 on
+every npn13G2, a rise under 1 mK at these currents), Newton still failed at every point of the
+mismatch sweep at 110 C and the run was stopped after 10 minutes. The model bench therefore
+fails at slow_cold, and its rows are not measured there. Open.
