@@ -3,9 +3,6 @@
 import argparse
 import json
 import sys
-from pathlib import Path
-
-import numpy
 
 from model import blocks, decimator, kit, mismatch, noise, sensor
 from model.equations import FrontEnd

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy
 
 from model.netlist import read_subcircuits
-from model.perturb import SWEEP_NODE, Perturbation
+from model.perturb import SWEEP_NODE
 
 FRONT_END_CELLS = ("fe_core", "fe_bias", "fe_ota", "fe_startup", "ctat_source")
 TEMPERATURES_C = (-20.0, -5.0, 10.0, 27.0, 45.0, 62.0, 80.0, 95.0, 110.0)

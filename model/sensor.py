@@ -10,7 +10,7 @@ from scipy.optimize import minimize_scalar
 
 from model import decimator, kit, mismatch, modulator, noise
 from model.equations import FrontEnd
-from model.netlist import NetlistError, read_subcircuits, spice_number
+from model.netlist import NetlistError, spice_number
 
 HOT_C, COLD_C = 110.0, -20.0
 REFIT_SPAN = 12

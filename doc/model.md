@@ -44,8 +44,8 @@ $SIGNOFF_DIR/model, at most two at a time:
 The first sweep solves the corner's own temperature from the loop bench's operating-point
 guesses. Each further temperature is reached by a DC sweep of the temperature from the last one
 solved, because Newton from any guess, even the settled values, fails at 110 C with typical and
-slow npn13G2. For the same reason the noise at the hot end is taken at 95 C at tt and slow_cold
-and at 110 C at fast_hot.
+slow npn13G2. For the same reason the noise at the hot end is taken at 95 C at tt and at 110 C
+at fast_hot.
 
 ### Mismatch steps
 
@@ -147,3 +147,22 @@ beside a whole 562-cycle report of the extracted core (benches/report.sp, with t
 d_cosim), and prints delta_c, the model's decoded temperature of the whole report minus the
 transistors', both at trim 0. `--report-log FILE` decodes an existing report log instead, for
 development.
+
+Its run at tt (`signoff sim signoff/husotherm.toml agreement --corner tt`, extracted fe_core,
+in build/model/agreement) gave:
+
+| Figure | Model | Transistors |
+|---|---|---|
+| Weighted sum of the report (of 65536) | 28919 | 28972 |
+| Decoded temperature at 27 C | 26.766 C | 27.297 C |
+| delta_c | -0.53 C | |
+
+The report took 2,103 s of CPU. The transistors' mu is 8.1e-4 above the model's, which neither
+the loaded front end nor the charge bench shows, so the row is missed and stays pending (see the
+failure log).
+
+## Corners
+
+The model bench fails at slow_cold: no operating point is found at 110 C there, neither by the
+stepped temperature sweep nor by the power-up transient, so neither of its rows is measured at
+that corner.
