@@ -526,3 +526,65 @@ settling: int2_n is still 12 mV from vcm at the end of ph2 and settles during ph
 charge on C_I2 is kept while int2_n is isolated in ph1, so the residue moves when v2 settles,
 not where it settles. No row judges the residue. It stays open whether the comparator's
 decision, which follows the falling clock edge, sees part of that settling.
+
+## Model's front-end runs found no operating point from a power-up transient
+
+The first model decks started every temperature from a power-up transient alone (optran with
+no guesses) and stopped at 27 C, tt, with 'timestep too small' after the npn13G2 thermal
+limiter received NaN. Tolerances tightened to reltol 1e-7 for the mismatch steps failed the same
+way. The model now solves the corner's own temperature from the loop bench's operating-point
+guesses, which Newton takes in one run of a few seconds, and keeps the header's tolerances: the
+unperturbed points before and after the 135 mismatch steps agree within 2e-9 of each current.
+
+## Newton found no operating point at 110 C with typical npn13G2
+
+From the settled node voltages of 95 C, and even with the power-up transient as fallback, the
+model's 110 C run at tt failed (thermal limiter NaN, then 'timestep too small'), as the loop
+bench notes for typical and slow npn13G2. A jump from 27 C to 110 C failed too, while 18 C steps
+converged. A DC sweep with the temperature as its inner variable, from the last temperature
+solved, converges at every step and keeps each mismatch step at the target temperature. A first
+version swept the temperature outside the mismatch steps, which repeated the power-up transient
+at every temperature and ran for over 10 minutes before it was stopped. Still open: a noise run
+needs its own operating point, so the hot end of the noise estimate is 95 C at tt and slow_cold.
+
+## Trimmed inaccuracy of 2.57 C at tt with a = 8.5
+
+The model bench at tt (extracted fe_core) gives 2.57 C (|mean| + 3 sigma) at 110 C and 1.68 C at
+-20 C after the 27 C trim, against the 2 C row. The nominal sensor reads +0.69 C at 110 C and
++0.63 C at -20 C after the trim, a bow that a choice of A alone cannot remove, and per-device
+mismatch (1.37 C) and the global saturation-current spread (1.24 C) add to it at 110 C. The
+refit of the whole 3-sigma error over R_CTAT units gave, at tt with quantization left out:
+68 units 1.99 C (A alone refitted), 69 units 1.90 C, 70 units 1.87 C, 71 units 1.89 C,
+72 units 1.90 C. 70 units (a = 8.75) is chosen, 1.87 C through the modulator and the logic. The
+count changes in fe_core and its layout, and the conversion header is regenerated from the model
+after that lands; the row stays pending until then.
+
+## Report deck lost its co-simulated logic in a command bench
+
+Run from the agreement bench, the report deck stopped with '$root/build/logic/husotherm_cosim.vvp:
+Unable to open input file'. signoff writes $ROOT out in a deck bench's included files, while in a
+command bench ngspice reads the include as it stands and lowers its case. The agreement bench
+now writes the project's includes of the report deck out with $ROOT replaced, and the model's
+runs fail on that message.
+
+## Model and transistors differ by -0.53 C at 27 C
+
+The agreement bench at tt (build/model/agreement, extracted fe_core) decoded the whole report of
+the transistors as 1747 codes (27.297 C, weighted sum 28972 of 65536) and the model as 1713 codes
+(26.766 C, weighted sum 28919), so delta_c is -0.53 C against the 0.3 C row. The model's mu is
+0.44125 with the charge bench's errors of a bit (+0.016 % and -0.011 %), and its modulator
+decodes it within 1e-5. The transistors' mu is 8.1e-4 higher, a 0.33 % larger I_PTAT to I_CTAT
+ratio than the loaded front end and the charge bench show. The difference comes from the
+whole modulator in operation, which neither block run contains: the movement of vcm and the
+summing node with the bit pattern (third design review, R22) is the likely cause, and the
+split of vcm, in work elsewhere, changes it. Open: a block run that gives the model this
+effect, or its removal in the circuit; the row stays pending.
+
+## Model bench found no operating point at 110 C at slow_cold
+
+At slow_cold the stepped temperature sweep from 95 C needed the power-up transient at every
+step, and at 107.5 C that failed with 'timestep too small' on an npn13G2 of Q8 (steps of
+7.5 C and of 2.5 C alike). With self-heating switched off in a copy of the deck (selft=0 on
+every npn13G2, a rise under 1 mK at these currents), Newton still failed at every point of the
+mismatch sweep at 110 C and the run was stopped after 10 minutes. The model bench therefore
+fails at slow_cold, and its rows are not measured there. Open.
