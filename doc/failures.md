@@ -433,11 +433,13 @@ gave (signoff sim early, extracted fe_core):
 | Corner | vcm dip | vcm_sc at edge 50 | vcm_sc | v1 | v2 | Headroom v1, v2 | Untrimmed error |
 |---|---|---|---|---|---|---|---|
 | tt | 2.05 mV | 1.221 V | 1.184 to 1.241 V | 0.787 to 1.516 V | 0.791 to 1.428 V | 0.675, 0.684 V | +0.09 C |
+| slow_cold | 1.60 mV | 1.369 V | 1.347 to 1.388 V | 1.061 to 1.647 V | 1.143 to 1.543 V | 0.968, 1.053 V | -0.38 C |
 | fast_hot | 2.53 mV | 0.956 V | 0.902 to 0.975 V | 0.343 to 1.278 V | 0.092 to 1.182 V | 0.192, -0.045 V | +2.03 C |
 
 vcm_sc now starts the conversion within 1 mV of vcm. At fast_hot v1 keeps 0.19 V of headroom,
 but v2 still falls 0.86 V below vcm and leaves its output stage's saturation, so the
-integrator2_headroom row stays open at fast_hot. Its swing there is about twice the swing at
+integrator2_headroom row stays open at fast_hot. The whole report at tt on the same circuit drew 9.58 uA of active
+current (signoff sim report, extracted fe_core). Its swing there is about twice the swing at
 tt, with mu at 0.57 and the largest I_PTAT steps. Whether v2 reaches that level throughout the
 conversion or only once was not recorded, because the early bench saves no waveform. The next
 step is a larger C1 (a factor of 1.5 leaves v2 near 0.38 V at fast_hot if every swing scales),
