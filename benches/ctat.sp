@@ -29,11 +29,12 @@ vmeter ictat ictat_source dc 0
 * carries it, with v1 up to 0.16 V from sum. rfb moves the phase margin by less than 0.01 deg.
 xsteer vdda 0 bs bs_b en_b iptat ictat sum dump v1 dac_steer
 xota1 vdda 0 vbp vcm sum v1 ota_miller
-xc1 sum v1 cap_cmim w=40u l=40u m=1
+xc1 sum v1 cap_cmim w=56.6u l=56.6u m=1
 lfb v1 sum 1e12
 rfb v1 sum 200k
 xdump vdda 0 vbp vcm dump dump dumper
 xccm vcm 0 cap_cmim w=40u l=40u m=1
+xccm_sc vcm_sc 0 cap_cmim w=57.7u l=57.7u m=1
 
 * Bias units of the rest of the modulator
 xbias_users bias_sink vbp vdda vdda sg13_hv_pmos w=2u l=8u ng=1 m=16

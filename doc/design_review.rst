@@ -6,8 +6,10 @@ had only the requirements and the plan. Each finding gives a failing case that w
 hand. The table keeps what was found, how the design answers it, and which bench or run
 covers it. A second reading of the plan added R10. R11 to R17 come from a review of the first
 circuit, read as netlists and benches with one block transient of the first integrator, and
-of the CTAT source that it led to. R22 and R25 come from later reviews of the running modulator
-and of the plan to give vcm a low impedance.
+of the CTAT source that it led to. R18 to R22 come from a review of the circuit with every
+transistor row met at three corners and the drawn core, read as netlists and benches with the
+mismatch samples of a CI run and three short runs. R23 to R26 come from a review of the changes
+that it led to.
 
 .. list-table::
    :header-rows: 1
@@ -164,6 +166,41 @@ and of the plan to give vcm a low impedance.
        gate is clamped to vss while disabled.
      - Bench ctat with the follower's drain on sum and on dump, at every corner
        (ctat_source_phase_margin).
+   * - R18
+     - The 20 mismatch samples at tt read +0.47 C mean and 0.46 C sigma at 110 C after the
+       27 C trim. The PMOS signal units' threshold mismatch reaches I_PTAT as gm/Id times dVT,
+       and gm/Id falls from about 4.1 /V at 27 C to 3.0 /V at 110 C, so that part survives the
+       trim. With the global saturation-current spread the trimmed row reaches about 2.2 C.
+     - serious
+     - The model builds the budget source by source. The signal units are W 0.8 um, L 22.5 um
+       (two per group), at 1.6 times the old overdrive, which cuts gm/Id to 0.64 times. Twice
+       the overdrive was tried and started into a high-current state (doc/failures.md). a is
+       refitted in the model to 8.75 (R_CTAT 70 units), and A and B come from the model.
+     - Bench model at every corner (trimmed_inaccuracy, its budget in doc/error_budget.md);
+       bench mismatch at every corner (mismatch_trimmed_hot, mismatch_trimmed_cold and the
+       corner rows of the project's own).
+   * - R19
+     - The loop-recovery row had been moved from the planned 50 us to 100 us, which eases a
+       gate, and no bench ran the recovery at slow MOS with fast passives, where the re-arm
+       sink is about 3 % of MK.
+     - moderate
+     - The row holds 50 us again and stands on the pending list with its best figure.
+       make crossings runs the recovery bench at every crossing.
+     - Bench recovery at every corner (loop_recovery); make crossings.
+   * - R20
+     - The drawn core's schematic still carried estimated wire loads, which only the LVS step
+       stripped.
+     - minor
+     - fe_core's schematic has no wire loads, and its netlist is the LVS schematic as it
+       stands.
+     - lvs in the drawn core's configuration.
+   * - R21
+     - The text beside the re-arm sink gave 5 to 9 % of MK, but at fast MOS with slow
+       passives, -20 C and 3.63 V it reaches 22 % of MK.
+     - minor
+     - The text gives 3 to 22 %, and that crossing (fast_mos_slow_passives_cold) is a corner
+       of make crossings.
+     - make crossings (startup, recovery).
    * - R22
      - In the early deck at tt, sc_int2's sampling capacitor drew about 0.15 pC a cycle from
        vcm (two diodes at I_PTAT/4 on 2.4 pF) whenever v1 fell 0.66 V below it. vcm dipped
@@ -174,6 +211,24 @@ and of the plan to give vcm a low impedance.
      - vcm is split (R25), and C1 is 4.8 pF, so every step of v1 and v2 is half as large.
      - Bench early at every corner (vcm_dip, integrator1_headroom, integrator2_headroom, rows
        of the project's own; untrimmed_error).
+   * - R23
+     - At twice the overdrive with today's vcp, the signal units would sit 0.34 to 0.58 V in
+       triode, each leg's current would follow its own VSD, and r_ds would fall to about
+       1.8 MOhm.
+     - serious
+     - PBC is W/L 1/160, so vcp falls with the overdrive. The loop bench prints the worst
+       signal unit's VSD minus its overdrive, from node voltages and a threshold that two
+       replica units in the bench measure, so it reads the extracted core too.
+     - Bench loop at every corner (the headroom print) and at slow MOS, 110 C, 2.97 V;
+       bench startup at every corner.
+   * - R24
+     - Halving P1's gm halves the vgp pole, and the mirror loop's margin would fall to about
+       37 to 42 deg, with a slower start-up.
+     - serious
+     - R_z is 270 um of rppd (about 280 kOhm), C_c stays 6 pF, and loop and startup were
+       closed at every corner on the schematic before the layout changed.
+     - Bench loop (mirror_loop_phase_margin, and mirror_loop_phase_margin_drawn in the drawn
+       core's configuration) and bench startup (startup_time), every corner.
    * - R25
      - A follower on vcm large enough for the pumped charge takes about 1.5 uA and breaks the
        active current row, and a 10 mV dip from decoupling alone needs about 41 pF, which the
@@ -184,3 +239,13 @@ and of the plan to give vcm a low impedance.
        the modulator. vcm keeps OTA1, OTA2's + input, the dumper and the comparator.
      - Bench early at every corner (vcm_dip and both headroom rows); bench report
        (active_current).
+   * - R26
+     - The measured 1.39 C of mismatch at 110 C did not add up from the plan's lines: 0.17 %
+       of the I_PTAT ratio (0.83 C) was unexplained, and Q_C was under-booked.
+     - serious
+     - The model steps every matched group of the signal path one sigma at a time. Its
+       mismatch-only figure at tt (1.39 C at 110 C, 0.87 C at -20 C) lies within the 95 %
+       confidence of the 20 samples, and the unexplained part is the npn13G2 units of Q1, Q8
+       and Q_C, which the earlier split did not count (doc/model.md).
+     - Bench model (mismatch_hot_3sigma_c, mismatch_cold_3sigma_c and the budget table),
+       compared with bench mismatch.

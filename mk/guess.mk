@@ -1,8 +1,8 @@
 # Node guesses of the benches' front ends
 
-GUESS_SOURCES := scripts/frontend_guess.py benches/frontend_guess.csv build/spice/fe_core.spice build/spice/fe_bias.spice
+GUESS_SOURCES := mk/guess.mk scripts/frontend_guess.py benches/frontend_guess.csv build/spice/fe_core.spice build/spice/fe_bias.spice
 GUESSES := build/guess/loop.inc build/guess/ctat.inc build/guess/charge.inc build/guess/recovery.inc \
-  build/guess/startup.inc
+  build/guess/startup.inc build/guess/model.inc
 
 .PHONY: guesses
 
@@ -32,3 +32,8 @@ build/guess/recovery.inc: $(GUESS_SOURCES)
 # Two front ends started from power-down, thermal nodes only
 build/guess/startup.inc: $(GUESS_SOURCES)
 	$(PYTHON) scripts/frontend_guess.py $@ --instance xcold.xfe --instance xagain.xfe --thermal-only
+
+# The model's loaded front end, the load stand-ins guessed like the nets they copy
+build/guess/model.inc: $(GUESS_SOURCES)
+	$(PYTHON) scripts/frontend_guess.py $@ --instance xfront.xfe --port vcm_sc=xfront.vcm_sc --alias xfront.dump_ref=vcm \
+	  --alias xfront.bias_sink=xbias.vbn --alias xfront.sum_mid=xbias.qm --alias xfront.dump_mid=xbias.qm

@@ -141,32 +141,30 @@ POWER_UP = "optran 1 0 0 10n 150u 20u"
 OUTPUT_VECTORS = ("v.xfront.vsum#branch v.xfront.vctat#branch v(vbe) v(xfront.xfe.xcore.q1) "
                   "v(xfront.xfe.xcore.q8) v(xfront.xfe.xcore.rtop) v(xfront.xfe.rctat) v(vcm)")
 OUTPUT_COLUMNS = ("iptat", "ictat", "vbe", "q1", "q8", "rtop", "rctat", "vcm")
-TOP_NODES = {"vbp", "vcm", "vbe", "iptat", "ictat"}
-FRONT_END_NODES = {"vgn", "d2", "vref", "vref_filtered", "vgp", "vcn", "vcp", "rctat"}
 LOAD_NODES = {"sum_mid", "dump_mid", "dump_ref", "dump_gate", "bias_sink"}
 
 
 def corner_guesses(root):
-    """The loop bench's operating-point guesses for the three corners, moved into the loaded front end."""
+    """Operating-point guesses of the loaded front end for the three corners: the guess table's
+    lines for this instance, and the loop bench's guesses of its own load stand-ins."""
+    generated = root / "build" / "guess" / "model.inc"
+    if not generated.is_file():
+        raise SimulationError(f"no node guesses at {generated}; run make guesses")
     text = (root / "benches" / "loop.inc").read_text()
     try:
-        block = text[text.index(".param cold"):text.index(".control")]
+        block = text[text.index(".include $ROOT/build/guess/loop.inc"):text.index(".control")]
     except ValueError:
         raise SimulationError("benches/loop.inc has no corner guesses") from None
 
     def rename(match):
         name = match.group(1)
         head = name.split(".")[0]
-        if name in TOP_NODES:
-            return f"v({name})"
-        if name in FRONT_END_NODES or head in ("xcore", "xbias", "xota", "xctat", "xstart"):
-            return f"v(xfront.xfe.{name})"
         if name in LOAD_NODES or head in ("xsum_top", "xsum_bottom", "xdump_top", "xdump_bottom"):
             return f"v(xfront.{name})"
         return ""
 
-    lines = []
-    for line in block.splitlines():
+    lines = [line for line in generated.read_text().splitlines() if not line.startswith("*")]
+    for line in block.splitlines()[1:]:
         if line.startswith("*"):
             continue
         line = re.sub(r"v\(([^)]+)\)=(\{[^}]*\}|\S+)", lambda match: (rename(match) + "=" + match.group(2))

@@ -80,19 +80,24 @@ the IHP SG13G2 kit in $PDK_ROOT, and `signoff`, the sign-off command. Only a run
 that ends with SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is
 on the pending list, signoff/pending.
 
-On a fresh machine two commands cover everything. Both install the Python packages they use.
+On a fresh machine two commands cover everything. Both make the project's own Python
+environment in build/venv (numpy, scipy, pytest), so you need only Debian's python3-venv.
 
 ```
 make report   # one whole 562-cycle report at typical, printing the decoded temperature
 make test     # the CI check: build, unit tests, signoff run on every configuration
 ```
 
+`make report` takes about 35 minutes of CPU and prints the logic's progress once a minute
+(the edge of the request that the co-simulated logic has reached), then signoff's figures.
+
 `make test` builds the leaf netlists from the xschem schematics, compiles the logic for the
 co-simulation, draws and extracts fe_core, runs the unit tests of the project's scripts, runs
 `signoff run` on every configuration in signoff/ and prints signoff/pending. `make conversion`
-refits A and B from a front-end temperature sweep at typical, with the CTAT source's loop
-closed, and rewrites rtl/husotherm_conversion.svh. `make crossings` runs each block's shortest
-bench at four crossings of the specification's ranges (crossings/husotherm_crossings.toml) and
+refits A and B from a front-end temperature sweep at typical without the model, as the first
+circuit's conversion was made; the conversion in rtl/husotherm_conversion.svh now comes from
+the model (`make model-conversion`). `make crossings` runs each block's shortest
+bench at five crossings of the specification's ranges (crossings/husotherm_crossings.toml) and
 writes doc/crossings.md, misses included. `make budget` runs the model bench at typical and
 writes doc/error_budget.md from it, and `make model-conversion` then refits A and B from the
 model into rtl/husotherm_conversion.svh.

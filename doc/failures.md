@@ -446,6 +446,16 @@ the extracted core (signoff sim recovery at tt, both). The old units took 75.6 u
 extracted core. The row of the project's own (50 us) stays missed at tt with the drawn core,
 and the recovery bench has not been run at slow_cold or fast_hot with these sizes.
 
+A rerun of the recovery deck at tt with the old units and the extracted core, with the start-up
+and loop nodes saved, shows where the time goes after the vbp kick. The latch flips during the
+kick and back about 1 us after it, and the loop then sits for about 45 us at 15 to 30 % of its
+current: vbp stays near vdda - 0.65 V, so fe_ota's tail, mirrored from vbp, is nearly off, and
+vgn climbs back only as fast as that starved tail can move C_c. MK's current stays above the
+re-arm sink (x never falls below 2.8 V), so the start-up does not fire again. The vgn kick, which
+leaves vbp alone, recovers in 31.3 us in the same run. A re-arm threshold nearer MK's running
+current would catch this state, but the sink already reaches 22 % of MK at fast MOS with slow
+passives, -20 C and 3.63 V, so that needs its own sizing across the crossings. Not mended yet.
+
 ## vcm dipped 170 mV under the second integrator's sampling charge
 
 sc_int2's reference switches (M3 in ph1, M4 in ph2) returned the sampling capacitor's charge
@@ -590,3 +600,17 @@ step, and at 107.5 C that failed with 'timestep too small' on an npn13G2 of Q8 (
 every npn13G2, a rise under 1 mK at these currents), Newton still failed at every point of the
 mismatch sweep at 110 C and the run was stopped after 10 minutes. The model bench therefore
 fails at slow_cold, and its rows are not measured there. Open.
+
+## CTAT bench powered up into the high-current state at tt and 2.97 V
+
+With the longer signal units, the split vcm and C1 at 4.8 pF, `signoff sim ctat --corner tt`
+also runs the fast-corner row's 2.97 V case at tt, and there the bench's 150 us power-up
+transient (supply ramped with enable high) ended with vbe at 0.636 V instead of about 0.59 V,
+the CTAT amplifier drawing 15.7 uA, a 9.6 mV offset and 3.9 deg of phase margin. That is the
+front end's second stable state at high current ("PMOS signal units at twice the overdrive
+started into a high-current state"). At 3.3 V the same run read 62.1 deg, and at fast_hot the
+rows' own cases read 60.6 deg at 3.63 V and 60.5 deg at 2.97 V (signoff sim ctat, extracted
+fe_core). The start-up bench, which enables a powered front end, has not been seen to reach the
+state, but a supply ramp with enable high reaches it, and nothing in the circuit leaves it. Not
+mended yet.
+
