@@ -114,7 +114,7 @@ set by the row of signal units, each 22.5 um long.
 | Group | Placement |
 |---|---|
 | Q1, Q8, Q_C | 8 x 10 array: Q1 (2 x 2) at the centre of Q8 (6 x 6), Q_C in two columns beside them, a ring of dummies |
-| R_PTAT, R_CTAT | one row of 76 rppd units (w 1 um, l 52 um), R_PTAT spread symmetrically through R_CTAT, two dummies at each end |
+| R_PTAT, R_CTAT | one row of 78 rppd units (8 for R_PTAT, 70 for R_CTAT) (w 1 um, l 52 um), R_PTAT spread symmetrically through R_CTAT, two dummies at each end |
 | N1, N2 | four 25 um units each, ABBA ABBA, a dummy at each end, substrate tie rows above and below |
 | NC1, NC2 | one row with a dummy at each end |
 | P1, P2, P_DAC, P_C | two units each in one row, ABCD DCBA, a dummy at each end |
@@ -130,15 +130,14 @@ make layout-extracted  # the extracted netlist that signoff/fe_core.toml simulat
 make layout-png        # doc/fe_core_layout.png
 ```
 
-The LVS schematic is build/spice/fe_core.spice without its estimated wire loads (the
-cparasitic instances), because the extraction brings its own. The simulated netlist is
+The LVS schematic is build/spice/fe_core.spice as it stands. fe_core's schematic carries no
+estimated wire loads, because the extraction brings its own. The simulated netlist is
 signoff's extraction with the shorted dummies dropped, because zero-bias npn13G2 dummies with
 self-heating stall the operating point. Its npn13G2 units are named by the net on their base
 (Q1-n, Q8-n, QC-n), as in the schematic. signoff/fe_core.toml judges DRC, LVS and the
 mirror-loop phase margin with this extraction in benches/loop_drawn.sp, which shares
 benches/loop.inc with the sensor's bench. signoff/husotherm.toml gives fe_core its layout
-too, so every bench of the sensor simulates the extracted core in place of the schematic with
-its estimated wire loads.
+too, so every bench of the sensor simulates the extracted core in place of the schematic.
 
 In the CI run of 2842121, `signoff run signoff/fe_core.toml` ended SIGNOFF PASS: no DRC
 violation, LVS matched 142 devices and 10 ports, 1,966 fF of extracted wiring capacitance, and
