@@ -14,4 +14,4 @@ budget: all
 
 # Refit A and B from the model at typical into the logic's conversion header
 model-conversion:
-	$(PYTHON) scripts/fit_conversion.py --model $(MODEL_RESULTS) $(LOGIC_HEADERS)
+	PYTHONPATH=$(CURDIR) $(PYTHON) scripts/fit_conversion.py --model $(MODEL_RESULTS) $(LOGIC_HEADERS)

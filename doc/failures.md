@@ -614,3 +614,16 @@ fe_core). The start-up bench, which enables a powered front end, has not been se
 state, but a supply ramp with enable high reaches it, and nothing in the circuit leaves it. Not
 mended yet.
 
+## Model bench stalled on the resized, split circuit
+
+With the longer signal units, the split vcm, C1 at 4.8 pF and R_CTAT at 70 units, the model
+bench at tt (signoff sim model, extracted fe_core) found the operating point at 27 C only through
+the power-up transient (about 3 minutes), and its DC sweep of the mismatch steps then fell back
+on the power-up transient at every step. It was stopped after 9 minutes in one try and 8 in
+another, without figures. On the circuit before those changes the same sweep converged by
+continuation and the bench finished at tt in about 15 minutes. The conversion header was
+therefore fitted from that earlier model run at tt (R_CTAT scaled to 70 units in the model,
+A = 649.363 C, B = 264.182 C, trimmed error 1.87 C there) with `make model-conversion`, and it
+must be fitted again once the model bench runs on the present circuit. Not mended yet: the
+model and agreement benches are expected to run out of time in CI.
+
