@@ -35,11 +35,8 @@ def build(setup):
     charge = blocks.charge_per_bit(setup)
 
     # Noise at both ends and at 27 C
-    points = {}
-    for sweep in sweeps:
-        if sweep.temperature in blocks.noise_temperatures(setup):
-            points[sweep.temperature] = (sweep.base("iptat"), sweep.base("ictat"))
-    spectra, _ = blocks.front_end_noise(setup, points)
+    chosen = blocks.noise_temperatures(setup, sweeps)
+    spectra = blocks.front_end_noise(setup, [sweep for sweep in sweeps if sweep.temperature in chosen])
     noise_parts = {}
     for temperature, vectors in spectra.items():
         total, parts, resistors_noisy = noise.noise_figures(vectors)

@@ -14,7 +14,8 @@ from model.netlist import read_subcircuits
 from model.perturb import SWEEP_NODE
 
 FRONT_END_CELLS = ("fe_core", "fe_bias", "fe_ota", "fe_startup", "ctat_source")
-TEMPERATURES_C = (-20.0, -5.0, 10.0, 27.0, 45.0, 62.0, 80.0, 95.0, 110.0)
+RANGE_ENDS_C = (-20.0, 27.0, 110.0)
+NOISE_HOT_LIMIT_C = 95.0
 TEMPERATURE_STEP_C = 9.0
 RESISTOR_SAMPLES = 2000
 # At most two ngspice processes at once; MODEL_WORKERS=1 runs one at a time
@@ -175,32 +176,36 @@ def corner_guesses(root):
     return "\n".join(lines)
 
 
-def saved_nodes(path):
-    """A .nodeset of every circuit node of an operating point that a deck wrote."""
+def saved_nodes(path, temperature=None):
+    """A .nodeset of every circuit node of an operating point that a deck wrote, at one
+    temperature of a temperature sweep, or its last point."""
     vectors = read_ascii_raw(path)
-    lines = [f"+ {name}={values[-1]:.10g}" for name, values in vectors.items()
+    row = -1
+    if temperature is not None:
+        # An operating point on its own holds one point, at the temperature of its deck
+        scale = vectors.get("temp-sweep", numpy.array([temperature]) if len(next(iter(vectors.values()))) == 1 else None)
+        found = [] if scale is None else numpy.flatnonzero(numpy.abs(scale - temperature) < 1e-6)
+        if len(found) != 1:
+            raise SimulationError(f"{path} holds no operating point at {temperature:g} C")
+        row = int(found[0])
+    lines = [f"+ {name}={values[row]:.10g}" for name, values in vectors.items()
              if name.startswith("v(") and "#" not in name]
     if not lines:
         raise SimulationError(f"{path} holds no node voltages")
     return ".nodeset\n" + "\n".join(lines)
 
 
-def sweep_deck(setup, perturbation, temperature, guesses, previous=None):
-    """At the corner's own temperature the operating point comes from the guesses. Elsewhere the
-    temperature is stepped from the last one solved, because Newton from a guess fails at 110 C
-    with typical and slow npn13G2 and so does the power-up transient."""
-    if previous is None:
-        analysis = ["op", "set filetype=ascii", f"write op_{temperature:g}.raw",
-                    f"save {OUTPUT_VECTORS}", f"dc vsweep 0 {perturbation.last_index} 1"]
-        start = temperature
-    else:
-        steps = max(1, math.ceil(abs(temperature - previous) / TEMPERATURE_STEP_C))
-        step = f"temp {previous:g} {temperature:g} {(temperature - previous) / steps:.9g}"
-        analysis = [f"dc {step}", "set filetype=ascii", f"write op_{temperature:g}.raw",
-                    f"save {OUTPUT_VECTORS}", f"dc {step} vsweep 0 {perturbation.last_index} 1"]
-        start = previous
-    return "\n".join([
-        f"Front-end operating point with mismatch steps at {temperature:g} C",
+def segment_deck(setup, perturbation, start, end, guesses):
+    """Every mismatch step is solved at the corner's own temperature from the loop bench's guesses
+    and carried to the end of the range by a DC sweep of the temperature. Newton from a guess,
+    even from the settled values of a nearby temperature, fails at 110 C with typical and slow
+    npn13G2 and at some temperatures of the fast corner, and the power-up transient fails too."""
+    steps = max(1, math.ceil(abs(end - start) / TEMPERATURE_STEP_C))
+    # Shorten the step by a part in 1e9, or rounding can leave the last temperature out
+    sweep = f"temp {start:g} {end:g} {(end - start) / steps * (1 - 1e-9):.12g}"
+    name = f"segment_{end:g}"
+    return name, steps + 1, "\n".join([
+        f"Front-end operating points with mismatch steps from {start:g} to {end:g} C",
         setup.header_at(start),
         ".include perturbed.spice",
         LOADED_FRONT_END.format(root=setup.root),
@@ -209,29 +214,38 @@ def sweep_deck(setup, perturbation, temperature, guesses, previous=None):
         ".control",
         "set num_threads=1",
         POWER_UP,
-        *analysis,
-        f"wrdata sweep_{temperature:g}.txt {OUTPUT_VECTORS}",
+        f"dc {sweep}",
+        "set filetype=ascii",
+        f"write {name}.raw",
+        f"save {OUTPUT_VECTORS}",
+        f"dc {sweep} vsweep 0 {perturbation.last_index} 1",
+        f"wrdata {name}.txt {OUTPUT_VECTORS}",
         ".endc",
         ".end",
         "",
     ])
 
 
-def read_sweep(path, names, temperature, stepped):
-    """wrdata writes a scale column before every vector; a stepped sweep repeats the temperature steps
-    at every perturbation step, and only the last temperature counts."""
+def read_segment(path, names, temperatures, steps, check=True):
+    """Columns at each temperature of a segment. wrdata writes a scale column before every vector,
+    and the temperature is the inner sweep, so the rows run through the temperatures at each step."""
     data = numpy.atleast_2d(numpy.loadtxt(path))
     if data.shape[1] != 2 * len(names):
         raise SimulationError(f"{path}: {data.shape[1]} columns, expected {2 * len(names)}")
-    if stepped:
-        data = data[numpy.abs(data[:, 0] - temperature) < 1e-6]
-    return {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
+    if data.shape[0] != steps * len(temperatures):
+        raise SimulationError(f"{path}: {data.shape[0]} rows, expected {steps * len(temperatures)}")
+    data = data.reshape(steps, len(temperatures), data.shape[1])
+    if check and numpy.any(numpy.abs(data[:, :, 0] - numpy.asarray(temperatures)[None, :]) > 1e-6):
+        raise SimulationError(f"{path}: the temperatures do not repeat at every step")
+    return {round(float(temperature), 6): {name: data[:, index, 2 * column + 1] for column, name in enumerate(names)}
+            for index, temperature in enumerate(temperatures)}
 
 
 @dataclass
 class SweepResult:
     temperature: float
     columns: dict
+    nodes: Path = None
 
     def base(self, name):
         return float(self.columns[name][1])
@@ -255,39 +269,93 @@ def check_sweep(result, perturbation):
                                   f"not {second:.9g} A, so the sweep did not hold one operating point")
 
 
-def chain(setup, perturbation, temperatures, guesses, previous=None):
-    """Solve each temperature from the operating point of the one before it."""
+def step_deck(setup, perturbation, temperature, guesses, previous, end):
+    """One temperature, from the guesses at the corner's own or from the last temperature solved."""
+    name = f"step_{end:g}_{temperature:.6g}"
+    if previous is None:
+        analysis = ["op", "set filetype=ascii", f"write {name}.raw",
+                    f"save {OUTPUT_VECTORS}", f"dc vsweep 0 {perturbation.last_index} 1"]
+        start = temperature
+    else:
+        steps = max(1, math.ceil(abs(temperature - previous) / TEMPERATURE_STEP_C))
+        sweep = f"temp {previous:.12g} {temperature:.12g} {(temperature - previous) / steps * (1 - 1e-9):.12g}"
+        analysis = [f"dc {sweep}", "set filetype=ascii", f"write {name}.raw",
+                    f"save {OUTPUT_VECTORS}", f"dc {sweep} vsweep 0 {perturbation.last_index} 1"]
+        start = previous
+    return name, "\n".join([
+        f"Front-end operating point with mismatch steps at {temperature:g} C",
+        setup.header_at(start),
+        ".include perturbed.spice",
+        LOADED_FRONT_END.format(root=setup.root),
+        f"vsweep {SWEEP_NODE} 0 0",
+        guesses,
+        ".control",
+        "set num_threads=1",
+        POWER_UP,
+        *analysis,
+        f"wrdata {name}.txt {OUTPUT_VECTORS}",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def chain(setup, perturbation, start, end):
+    """One run per temperature from the corner's own to the end, each from the node voltages of
+    the one before."""
     folder = setup.folder / "model"
+    steps = max(1, math.ceil(abs(end - start) / TEMPERATURE_STEP_C))
+    temperatures = [start + (end - start) * index / steps for index in range(steps + 1)]
+    guesses, previous, results = corner_guesses(setup.root), None, {}
     for temperature in temperatures:
-        name = f"sweep_{temperature:g}"
-        run_deck(setup, name, sweep_deck(setup, perturbation, temperature, guesses, previous),
-                 [f"{name}.txt", f"op_{temperature:g}.raw"])
-        guesses = saved_nodes(folder / f"op_{temperature:g}.raw")
+        name, text = step_deck(setup, perturbation, temperature, guesses, previous, end)
+        run_deck(setup, name, text, [f"{name}.txt", f"{name}.raw"])
+        raw = read_ascii_raw(folder / f"{name}.raw")
+        scale = raw.get("temp-sweep", numpy.array([temperature]))
+        rows = read_segment(folder / f"{name}.txt", OUTPUT_COLUMNS, scale, perturbation.last_index + 1,
+                            check=previous is not None)
+        key = round(float(scale[-1]), 6)
+        results[key] = SweepResult(key, rows[key], folder / f"{name}.raw")
+        guesses = saved_nodes(folder / f"{name}.raw", float(scale[-1]) if "temp-sweep" in raw else None)
         previous = temperature
+    return results
 
 
-def front_end_sweeps(setup, perturbation, temperatures=TEMPERATURES_C):
-    """Operating point and every mismatch step at each temperature, starting at the corner's own."""
+def front_end_sweeps(setup, perturbation, ends=RANGE_ENDS_C):
+    """Operating point and every mismatch step from the corner's own temperature to 27 C and to
+    both ends of the range, on steps of at most TEMPERATURE_STEP_C."""
     folder = setup.folder / "model"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "perturbed.spice").write_text(perturbation.netlist_text())
-    start = min(temperatures, key=lambda value: abs(value - setup.temperature))
-    upward = sorted(value for value in temperatures if value >= start)
-    downward = sorted((value for value in temperatures if value < start), reverse=True)
+    start = setup.temperature
     guesses = corner_guesses(setup.root)
-    chain(setup, perturbation, [start], guesses)
-    start_nodes = saved_nodes(folder / f"op_{start:g}.raw")
+    segments = [(*segment_deck(setup, perturbation, start, end, guesses), end) for end in ends if abs(end - start) > 1e-9]
+    if not segments:
+        raise SimulationError("no temperature to sweep to")
+
+    def solve(segment):
+        name, count, text, end = segment
+        try:
+            return chain(setup, perturbation, start, end)
+        except SimulationError as problem:
+            print(f"model: {problem}; sweeping every mismatch step from {start:g} C instead", flush=True)
+        run_deck(setup, name, text, [f"{name}.txt", f"{name}.raw"])
+        raw = read_ascii_raw(folder / f"{name}.raw")
+        temperatures = raw.get("temp-sweep")
+        if temperatures is None or len(temperatures) != count:
+            raise SimulationError(f"{name}.raw holds {0 if temperatures is None else len(temperatures)} "
+                                  f"temperatures, expected {count}")
+        columns = read_segment(folder / f"{name}.txt", OUTPUT_COLUMNS, temperatures, perturbation.last_index + 1)
+        return {key: SweepResult(key, value, folder / f"{name}.raw") for key, value in columns.items()}
+
+    results = {}
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = [pool.submit(chain, setup, perturbation, part, start_nodes, start) for part in (upward[1:], downward) if part]
-        for job in jobs:
-            job.result()
-    results = []
-    for temperature in temperatures:
-        columns = read_sweep(folder / f"sweep_{temperature:g}.txt", OUTPUT_COLUMNS, temperature, temperature != start)
-        result = SweepResult(temperature, columns)
+        for part in pool.map(solve, segments):
+            for key, value in part.items():
+                results.setdefault(key, value)
+    for result in results.values():
         check_sweep(result, perturbation)
-        results.append(result)
-    return results
+    return [results[temperature] for temperature in sorted(results)]
 
 
 def resistor_deck(setup, width, length):
@@ -336,16 +404,20 @@ print all
 """
 
 
-def noise_temperatures(setup):
-    """Noise needs its own operating point, which Newton does not reach at 110 C unless the corner
-    itself is hot (the stepped sweep above cannot serve an AC or noise analysis), so the hot end
-    is 95 C at the other corners."""
-    hot = TEMPERATURES_C[-1] if setup.temperature >= TEMPERATURES_C[-1] else TEMPERATURES_C[-2]
-    return (TEMPERATURES_C[0], 27.0, hot)
+def noise_temperatures(setup, sweeps):
+    """Both ends and 27 C. Noise needs its own operating point, which Newton does not reach at
+    110 C unless the corner itself is hot, so elsewhere the hot end is the highest temperature
+    of the sweeps up to 95 C."""
+    temperatures = [sweep.temperature for sweep in sweeps]
+    hot = max(temperatures)
+    if setup.temperature < hot:
+        hot = max(value for value in temperatures if value <= NOISE_HOT_LIMIT_C + 1e-9)
+    return [min(temperatures), 27.0, hot]
 
 
-def noise_deck(setup, temperature, iptat, ictat):
-    guesses = saved_nodes(setup.folder / "model" / f"op_{temperature:g}.raw")
+def noise_deck(setup, sweep):
+    temperature, iptat, ictat = sweep.temperature, sweep.base("iptat"), sweep.base("ictat")
+    guesses = saved_nodes(sweep.nodes, temperature)
     guesses = "\n".join(line for line in guesses.splitlines() if not PERTURBATION_NODE.search(line))
     return NOISE_DECK.format(temperature=temperature, header=setup.header_at(temperature), netlist=setup.netlist,
                              guesses=guesses,
@@ -374,14 +446,13 @@ def read_ascii_raw(path):
     return {name: table[:, index] for index, name in enumerate(names)}
 
 
-def front_end_noise(setup, operating_points):
-    """operating_points: {temperature: (iptat, ictat)}. Returns {temperature: raw vectors} and the logs."""
-    jobs = [(f"noise_{temperature:g}", noise_deck(setup, temperature, *currents), [f"noise_{temperature:g}.raw"])
-            for temperature, currents in operating_points.items()]
-    logs = run_all(setup, jobs)
-    spectra = {temperature: read_ascii_raw(setup.folder / "model" / f"noise_{temperature:g}.raw")
-               for temperature in operating_points}
-    return spectra, dict(zip(operating_points, logs))
+def front_end_noise(setup, sweeps):
+    """Noise at the operating point of each sweep result. Returns {temperature: raw vectors}."""
+    jobs = [(f"noise_{sweep.temperature:g}", noise_deck(setup, sweep), [f"noise_{sweep.temperature:g}.raw"])
+            for sweep in sweeps]
+    run_all(setup, jobs)
+    return {sweep.temperature: read_ascii_raw(setup.folder / "model" / f"noise_{sweep.temperature:g}.raw")
+            for sweep in sweeps}
 
 
 def charge_per_bit(setup):

@@ -205,7 +205,33 @@ def test_draws_repeat_with_the_seed():
 
 def test_sweep_with_missing_columns_fails():
     with pytest.raises(blocks.SimulationError):
-        blocks.read_sweep(CASES / "garbled_sweep.txt", blocks.OUTPUT_COLUMNS, 27.0, False)
+        blocks.read_segment(CASES / "garbled_sweep.txt", blocks.OUTPUT_COLUMNS, [27.0], 2)
+
+
+def write_segment(path, temperatures, steps):
+    """Rows as wrdata writes a temperature sweep inside the mismatch steps: value = 1000 step + temperature."""
+    rows = []
+    for step in range(steps):
+        for temperature in temperatures:
+            value = 1000 * step + temperature
+            rows.append(" ".join(f"{temperature} {value + column}" for column in range(len(blocks.OUTPUT_COLUMNS))))
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("temperatures", [[27.0, 45.0, 63.0], [27.0, 9.0, -9.0]])
+def test_segment_rows_run_through_the_temperatures(tmp_path, temperatures):
+    columns = blocks.read_segment(write_segment(tmp_path / "segment.txt", temperatures, 3),
+                                  blocks.OUTPUT_COLUMNS, temperatures, 3)
+    assert list(columns[temperatures[2]]["iptat"]) == [temperatures[2], 1000 + temperatures[2], 2000 + temperatures[2]]
+    assert list(columns[temperatures[1]]["ictat"]) == [temperatures[1] + 1, 1001 + temperatures[1], 2001 + temperatures[1]]
+
+
+def test_segment_with_a_missing_row_fails(tmp_path):
+    path = write_segment(tmp_path / "segment.txt", [27.0, 45.0], 3)
+    path.write_text("\n".join(path.read_text().splitlines()[:-1]) + "\n")
+    with pytest.raises(blocks.SimulationError):
+        blocks.read_segment(path, blocks.OUTPUT_COLUMNS, [27.0, 45.0], 3)
 
 
 def test_raw_with_missing_values_fails():

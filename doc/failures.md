@@ -387,10 +387,19 @@ From the settled node voltages of 95 C, and even with the power-up transient as 
 model's 110 C run at tt failed (thermal limiter NaN, then 'timestep too small'), as the loop
 bench notes for typical and slow npn13G2. A jump from 27 C to 110 C failed too, while 18 C steps
 converged. A DC sweep with the temperature as its inner variable, from the last temperature
-solved, converges at every step and keeps each mismatch step at the target temperature. A first
-version swept the temperature outside the mismatch steps, which repeated the power-up transient
-at every temperature and ran for over 10 minutes before it was stopped. Still open: a noise run
-needs its own operating point, so the hot end of the noise estimate is 95 C at tt and slow_cold.
+solved, converged at every step at tt. A first version swept the temperature outside the
+mismatch steps, which repeated the power-up transient at every temperature and ran for over
+10 minutes before it was stopped.
+
+At fast_hot the same chain failed from 80 C to 62 C: Newton did not converge at 80 C from the
+settled values of 80 C, and the power-up transient then ran at every mismatch step. Starting
+every mismatch step at the corner's own temperature, from the loop bench's guesses, and
+sweeping the temperature from there to the end of the range converged everywhere at fast_hot,
+but at tt the second mismatch step could not be restarted at 27 C after the first had reached
+-20 C. The bench now tries the sweep from the corner's temperature for each part of the range
+and falls back on the chain of temperatures where it fails. A noise run needs its own operating
+point, so the hot end of the noise estimate is the highest swept temperature up to 95 C unless
+the corner is hot.
 
 ## Trimmed inaccuracy of 2.57 C at tt with a = 8.5
 
@@ -433,3 +442,12 @@ step, and at 107.5 C that failed with 'timestep too small' on an npn13G2 of Q8 (
 every npn13G2, a rise under 1 mK at these currents), Newton still failed at every point of the
 mismatch sweep at 110 C and the run was stopped after 10 minutes. The model bench therefore
 fails at slow_cold, and its rows are not measured there. Open.
+
+## Model bench found no operating points at fast_hot in reasonable time
+
+At fast_hot the sweep from 110 C to -20 C converged through all 135 mismatch steps once, and
+failed at the 107th step near 101 C in a second run of the same deck with a step shorter by a
+part in 1e9. The fallback chain of temperatures then needed the power-up transient at every
+mismatch step from 101 C to 93 C, about a minute each, and was stopped. Sweeping the mismatch
+steps inside 5 C temperature steps failed at 105 C. Each failure names an npn13G2 of Q8.
+The model bench is therefore not measured at fast_hot. Open.

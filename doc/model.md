@@ -37,15 +37,20 @@ $SIGNOFF_DIR/model, at most two at a time:
 | Run | What it gives |
 |---|---|
 | rppd_mismatch | sigma of one rppd unit at the drawn size, from 2000 units of the kit's mismatch library |
-| sweep_T at 9 temperatures from -20 to 110 C | operating point of the loaded front end (benches/frontend_loads.inc) and every mismatch step |
+| segment_E, for E each of -20, 27 and 110 C but the corner's own | operating points of the loaded front end (benches/frontend_loads.inc) and every mismatch step, from the corner's temperature to E in steps of at most 9 C |
 | charge | charge per bit of I_PTAT and I_CTAT through dac_steer, OTA1 and the dumper |
 | noise_T at -20 C, 27 C and the hot end | .noise of the loaded front end with the CTAT source |
 
-The first sweep solves the corner's own temperature from the loop bench's operating-point
-guesses. Each further temperature is reached by a DC sweep of the temperature from the last one
-solved, because Newton from any guess, even the settled values, fails at 110 C with typical and
-slow npn13G2. For the same reason the noise at the hot end is taken at 95 C at tt and at 110 C
-at fast_hot.
+The corner's own temperature is solved from the loop bench's operating-point guesses. Each
+further temperature, in steps of at most 9 C towards 27 C and both ends of the range, is solved
+in a run of its own from the node voltages of the one before (step_E_T runs), by a DC sweep of
+the temperature over that step with the mismatch steps outside it. Newton from a guess, even from
+the settled node voltages of a nearby temperature, fails at 110 C with typical and slow npn13G2,
+and so does the power-up transient. Where such a chain fails, the part of the range is tried
+once more as one run that solves every mismatch step at the corner's temperature and sweeps the
+temperature from there (segment_E runs). At tt the chains give 17 temperatures. A noise run needs
+its own operating point, so the hot end of the noise estimate is the highest swept temperature
+up to 95 C (93.4 C at tt) unless the corner itself is hot.
 
 ### Mismatch steps
 
@@ -163,6 +168,7 @@ failure log).
 
 ## Corners
 
-The model bench fails at slow_cold: no operating point is found at 110 C there, neither by the
-stepped temperature sweep nor by the power-up transient, so neither of its rows is measured at
-that corner.
+The model bench fails at slow_cold, where no operating point is found at 110 C by the
+temperature sweep or by the power-up transient, and at fast_hot, where the sweep fails near
+100 C at some mismatch steps and the fallback needs the power-up transient at every step. Neither
+of its rows is measured at those corners.
