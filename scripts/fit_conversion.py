@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import os
 import sys
 
 import numpy
@@ -79,6 +80,8 @@ def model_fit(results, units=None):
     """A and B from the model at typical: the largest |mean| + 3 sigma of the trimmed error over
     the range is made smallest, bow and mismatch together. With no units the R_CTAT unit count is
     searched too."""
+    # The model package sits beside scripts/ in the project's root
+    sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
     from model import sensor
 
     model = sensor.Model.load(results)
