@@ -35,8 +35,7 @@ def build(setup):
     charge = blocks.charge_per_bit(setup)
 
     # Noise at both ends and at 27 C
-    chosen = blocks.noise_temperatures(setup, sweeps)
-    spectra = blocks.front_end_noise(setup, [sweep for sweep in sweeps if sweep.temperature in chosen])
+    spectra = blocks.front_end_noise(setup, blocks.noise_candidates(setup, sweeps))
     noise_parts = {}
     for temperature, vectors in spectra.items():
         total, parts, resistors_noisy = noise.noise_figures(vectors)

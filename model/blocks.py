@@ -17,10 +17,16 @@ FRONT_END_CELLS = ("fe_core", "fe_bias", "fe_ota", "fe_startup", "ctat_source")
 RANGE_ENDS_C = (-20.0, 27.0, 110.0)
 NOISE_HOT_LIMIT_C = 95.0
 TEMPERATURE_STEP_C = 9.0
+CONTINUATION_STEP_C = 3.0
+CONTINUATION_TRIES = 3
+NOISE_TRIES = 3
+RUNNING_CURRENT_A = 0.2e-6
+D2_OFFSET_LIMIT_V = 0.01
 RESISTOR_SAMPLES = 2000
 # At most two ngspice processes at once; MODEL_WORKERS=1 runs one at a time
 WORKERS = int(os.environ.get("MODEL_WORKERS", "2"))
 CHARGE_FIGURE = re.compile(r"^(ptat|ctat)_charge_error_pct = (\S+)\s*$", re.MULTILINE)
+D2_OFFSET = re.compile(r"^d2_offset_v = (\S+)\s*$", re.MULTILINE)
 PERTURBATION_NODE = re.compile(r"pert_sweep|\.p[gder]_x")
 NAN_OR_ERROR = re.compile(r"^(Error|.*\bnan\b|.*simulation\(s\) aborted|.*Unable to open input file|.*Timestep too small)",
                           re.MULTILINE | re.IGNORECASE)
@@ -139,9 +145,15 @@ xfront vdda en en_b vbp vcm vbe iptat ictat frontend_loaded
 # Fall back on a power-up transient where Newton fails, as the loop bench does
 POWER_UP = "optran 1 0 0 10n 150u 20u"
 
+# Take Newton alone, with no gmin or source stepping and no transient, where a neighbouring
+# solution is known. Source stepping from a failed sweep point lands in the high-current state.
+NEWTON_ONLY = "optran 1 0 0 0 10u 0"
+
 OUTPUT_VECTORS = ("v.xfront.vsum#branch v.xfront.vctat#branch v(vbe) v(xfront.xfe.xcore.q1) "
-                  "v(xfront.xfe.xcore.q8) v(xfront.xfe.xcore.rtop) v(xfront.xfe.rctat) v(vcm)")
-OUTPUT_COLUMNS = ("iptat", "ictat", "vbe", "q1", "q8", "rtop", "rctat", "vcm")
+                  "v(xfront.xfe.xcore.q8) v(xfront.xfe.xcore.rtop) v(xfront.xfe.rctat) v(vcm) "
+                  "v(xfront.xfe.d2) v(xfront.xfe.vref_filtered)")
+OUTPUT_COLUMNS = ("iptat", "ictat", "vbe", "q1", "q8", "rtop", "rctat", "vcm", "d2", "vref")
+RAW_VECTORS = {"iptat": "i(v.xfront.vsum)", "d2": "v(xfront.xfe.d2)", "vref": "v(xfront.xfe.vref_filtered)"}
 LOAD_NODES = {"sum_mid", "dump_mid", "dump_ref", "dump_gate", "bias_sink"}
 
 
@@ -193,18 +205,23 @@ def saved_nodes(path, temperature=None):
     return ".nodeset\n" + "\n".join(lines)
 
 
-def segment_deck(setup, perturbation, start, end, guesses):
-    """Every mismatch step is solved at the corner's own temperature from the loop bench's guesses
-    and carried to the end of the range by a DC sweep of the temperature. Newton from a guess,
-    even from the settled values of a nearby temperature, fails at 110 C with typical and slow
-    npn13G2 and at some temperatures of the fast corner, and the power-up transient fails too."""
-    steps = max(1, math.ceil(abs(end - start) / TEMPERATURE_STEP_C))
-    # Shorten the step by a part in 1e9, or rounding can leave the last temperature out
-    sweep = f"temp {start:g} {end:g} {(end - start) / steps * (1 - 1e-9):.12g}"
-    name = f"segment_{end:g}"
-    return name, steps + 1, "\n".join([
-        f"Front-end operating points with mismatch steps from {start:g} to {end:g} C",
-        setup.header_at(start),
+def temperature_grid(start, end, refinement=1):
+    """Continuation temperatures from start to end, and every how many of them a result is kept.
+    Kept temperatures lie at most TEMPERATURE_STEP_C apart and end exactly on end; between them
+    the sweep moves in steps of at most CONTINUATION_STEP_C, halved at every refinement."""
+    span = abs(end - start)
+    kept = max(1, math.ceil(span / TEMPERATURE_STEP_C - 1e-9))
+    between = max(1, math.ceil(span / kept / CONTINUATION_STEP_C - 1e-9)) * 2 ** (refinement - 1)
+    count = kept * between
+    return [start + (end - start) * index / count for index in range(count + 1)], between
+
+
+def start_deck(setup, guesses):
+    """The unperturbed operating point at the corner's own temperature, from the guesses."""
+    name = f"start_{setup.temperature:g}"
+    return name, "\n".join([
+        f"Front-end operating point at {setup.temperature:g} C",
+        setup.header_at(setup.temperature),
         ".include perturbed.spice",
         LOADED_FRONT_END.format(root=setup.root),
         f"vsweep {SWEEP_NODE} 0 0",
@@ -212,6 +229,61 @@ def segment_deck(setup, perturbation, start, end, guesses):
         ".control",
         "set num_threads=1",
         POWER_UP,
+        "op",
+        "set filetype=ascii",
+        f"write {name}.raw",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def check_running(vectors, where):
+    """Refuse the zero-current state and the high-current one, where d2 falls far below V_REF."""
+    iptat = numpy.atleast_1d(vectors["iptat"])
+    offset = numpy.atleast_1d(vectors["d2"] - vectors["vref"])
+    if numpy.any(iptat < RUNNING_CURRENT_A):
+        raise SimulationError(f"{where}: I_PTAT of {iptat.min():.3g} A, the front end is not running")
+    if numpy.any(numpy.abs(offset) > D2_OFFSET_LIMIT_V):
+        worst = offset[numpy.argmax(numpy.abs(offset))]
+        raise SimulationError(f"{where}: d2 sits {worst * 1e3:.1f} mV from V_REF at I_PTAT up to "
+                              f"{iptat.max():.3g} A, so the front end is not in its running state")
+
+
+def start_point(setup):
+    """Solve the corner's own temperature and return its node voltages as a .nodeset."""
+    folder = setup.folder / "model"
+    name, text = start_deck(setup, corner_guesses(setup.root))
+    run_deck(setup, name, text, [f"{name}.raw"])
+    raw = read_ascii_raw(folder / f"{name}.raw")
+    try:
+        vectors = {column: raw[vector] for column, vector in RAW_VECTORS.items()}
+    except KeyError as missing:
+        raise SimulationError(f"{name}.raw holds no {missing}") from None
+    check_running(vectors, f"{setup.temperature:g} C")
+    return saved_nodes(folder / f"{name}.raw")
+
+
+def segment_deck(setup, perturbation, start, end, nodes, refinement):
+    """Every mismatch step is solved at the corner's own temperature and carried by a DC sweep of
+    the temperature to the end of the segment. The sweep must never restart anywhere else: ngspice
+    solves the first point after every wrap of a nested sweep from its junction guesses again, and
+    with typical or slow npn13G2 that fails above about 90 C even from the exact node voltages."""
+    temperatures, between = temperature_grid(start, end, refinement)
+    step = (end - start) / (len(temperatures) - 1)
+    # Shorten the step by a part in 1e9, or rounding can leave the last temperature out
+    sweep = f"temp {start:.12g} {end:.12g} {step * (1 - 1e-9):.12g}"
+    name = f"segment_{end:g}"
+    return name, temperatures, between, "\n".join([
+        f"Front-end operating points with mismatch steps from {start:g} to {end:g} C",
+        setup.header_at(start),
+        ".include perturbed.spice",
+        LOADED_FRONT_END.format(root=setup.root),
+        f"vsweep {SWEEP_NODE} 0 0",
+        nodes,
+        ".control",
+        "set num_threads=1",
+        NEWTON_ONLY,
         f"dc {sweep}",
         "set filetype=ascii",
         f"write {name}.raw",
@@ -257,9 +329,10 @@ def check_sweep(result, perturbation):
     count = len(columns["iptat"])
     if count != perturbation.last_index + 1:
         raise SimulationError(f"{result.temperature:g} C: {count} sweep points, expected {perturbation.last_index + 1}")
-    if result.base("iptat") < 0.2e-6 or result.base("ictat") < 0.2e-6:
+    if result.base("iptat") < RUNNING_CURRENT_A or result.base("ictat") < RUNNING_CURRENT_A:
         raise SimulationError(f"{result.temperature:g} C: the front end sits at {result.base('iptat'):.3g} A "
                               f"and the CTAT source at {result.base('ictat'):.3g} A, not running")
+    check_running(columns, f"{result.temperature:g} C")
     for name in ("iptat", "ictat"):
         first, second, last = columns[name][0], columns[name][1], columns[name][-1]
         if max(abs(first - second), abs(last - second)) > 2e-6 * abs(second):
@@ -267,92 +340,60 @@ def check_sweep(result, perturbation):
                                   f"not {second:.9g} A, so the sweep did not hold one operating point")
 
 
-def step_deck(setup, perturbation, temperature, guesses, previous, end):
-    """One temperature, from the guesses at the corner's own or from the last temperature solved."""
-    name = f"step_{end:g}_{temperature:.6g}"
-    if previous is None:
-        analysis = ["op", "set filetype=ascii", f"write {name}.raw",
-                    f"save {OUTPUT_VECTORS}", f"dc vsweep 0 {perturbation.last_index} 1"]
-        start = temperature
-    else:
-        steps = max(1, math.ceil(abs(temperature - previous) / TEMPERATURE_STEP_C))
-        sweep = f"temp {previous:.12g} {temperature:.12g} {(temperature - previous) / steps * (1 - 1e-9):.12g}"
-        analysis = [f"dc {sweep}", "set filetype=ascii", f"write {name}.raw",
-                    f"save {OUTPUT_VECTORS}", f"dc {sweep} vsweep 0 {perturbation.last_index} 1"]
-        start = previous
-    return name, "\n".join([
-        f"Front-end operating point with mismatch steps at {temperature:g} C",
-        setup.header_at(start),
-        ".include perturbed.spice",
-        LOADED_FRONT_END.format(root=setup.root),
-        f"vsweep {SWEEP_NODE} 0 0",
-        guesses,
-        ".control",
-        "set num_threads=1",
-        POWER_UP,
-        *analysis,
-        f"wrdata {name}.txt {OUTPUT_VECTORS}",
-        ".endc",
-        ".end",
-        "",
-    ])
-
-
-def chain(setup, perturbation, start, end):
-    """One run per temperature from the corner's own to the end, each from the node voltages of
-    the one before."""
+def sweep_segment(setup, perturbation, start, end, nodes):
+    """Operating points and mismatch steps from start to end, with a finer continuation after a
+    failure, and only the kept temperatures returned."""
     folder = setup.folder / "model"
-    steps = max(1, math.ceil(abs(end - start) / TEMPERATURE_STEP_C))
-    temperatures = [start + (end - start) * index / steps for index in range(steps + 1)]
-    guesses, previous, results = corner_guesses(setup.root), None, {}
-    for temperature in temperatures:
-        name, text = step_deck(setup, perturbation, temperature, guesses, previous, end)
-        run_deck(setup, name, text, [f"{name}.txt", f"{name}.raw"])
-        raw = read_ascii_raw(folder / f"{name}.raw")
-        scale = raw.get("temp-sweep", numpy.array([temperature]))
-        rows = read_segment(folder / f"{name}.txt", OUTPUT_COLUMNS, scale, perturbation.last_index + 1,
-                            check=previous is not None)
-        key = round(float(scale[-1]), 6)
-        results[key] = SweepResult(key, rows[key], folder / f"{name}.raw")
-        guesses = saved_nodes(folder / f"{name}.raw", float(scale[-1]) if "temp-sweep" in raw else None)
-        previous = temperature
-    return results
+    for refinement in range(1, CONTINUATION_TRIES + 1):
+        name, temperatures, between, text = segment_deck(setup, perturbation, start, end, nodes, refinement)
+        try:
+            run_deck(setup, name, text, [f"{name}.txt", f"{name}.raw"])
+            raw = read_ascii_raw(folder / f"{name}.raw")
+            scale = raw.get("temp-sweep")
+            if scale is None or len(scale) != len(temperatures):
+                raise SimulationError(f"{name}.raw holds {0 if scale is None else len(scale)} temperatures, "
+                                      f"expected {len(temperatures)}")
+            columns = read_segment(folder / f"{name}.txt", OUTPUT_COLUMNS, scale, perturbation.last_index + 1)
+            results = {}
+            for index in range(0, len(temperatures), between):
+                key = round(temperatures[index], 6)
+                result = SweepResult(key, columns[round(float(scale[index]), 6)], folder / f"{name}.raw")
+                check_sweep(result, perturbation)
+                results[key] = result
+            return results
+        except SimulationError as problem:
+            if refinement == CONTINUATION_TRIES:
+                raise
+            print(f"model: {problem}; sweeping again in steps half as long", flush=True)
 
 
 def front_end_sweeps(setup, perturbation, ends=RANGE_ENDS_C):
     """Operating point and every mismatch step from the corner's own temperature to 27 C and to
-    both ends of the range, on steps of at most TEMPERATURE_STEP_C."""
+    both ends of the range, kept at most TEMPERATURE_STEP_C apart."""
     folder = setup.folder / "model"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "perturbed.spice").write_text(perturbation.netlist_text())
     start = setup.temperature
-    guesses = corner_guesses(setup.root)
-    segments = [(*segment_deck(setup, perturbation, start, end, guesses), end) for end in ends if abs(end - start) > 1e-9]
-    if not segments:
+    targets = [end for end in ends if abs(end - start) > 1e-9]
+    if not targets:
         raise SimulationError("no temperature to sweep to")
+    nodes = start_point(setup)
 
-    def solve(segment):
-        name, count, text, end = segment
-        try:
-            return chain(setup, perturbation, start, end)
-        except SimulationError as problem:
-            print(f"model: {problem}; sweeping every mismatch step from {start:g} C instead", flush=True)
-        run_deck(setup, name, text, [f"{name}.txt", f"{name}.raw"])
-        raw = read_ascii_raw(folder / f"{name}.raw")
-        temperatures = raw.get("temp-sweep")
-        if temperatures is None or len(temperatures) != count:
-            raise SimulationError(f"{name}.raw holds {0 if temperatures is None else len(temperatures)} "
-                                  f"temperatures, expected {count}")
-        columns = read_segment(folder / f"{name}.txt", OUTPUT_COLUMNS, temperatures, perturbation.last_index + 1)
-        return {key: SweepResult(key, value, folder / f"{name}.raw") for key, value in columns.items()}
-
-    results = {}
+    # Sweep to each end
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        for part in pool.map(solve, segments):
-            for key, value in part.items():
-                results.setdefault(key, value)
-    for result in results.values():
-        check_sweep(result, perturbation)
+        parts = list(pool.map(lambda end: sweep_segment(setup, perturbation, start, end, nodes), targets))
+    return merge_segments(start, targets, parts)
+
+
+def merge_segments(start, ends, parts):
+    """Results of every segment in order of temperature. Where segments overlap, the one to the
+    nearer end is kept, because its temperatures are closer together."""
+    results = {}
+    for end, part in sorted(zip(ends, parts), key=lambda pair: abs(pair[0] - start)):
+        covered = (min(results), max(results)) if results else None
+        for key, value in part.items():
+            if covered is None or not covered[0] - 1e-6 <= key <= covered[1] + 1e-6:
+                results[key] = value
     return [results[temperature] for temperature in sorted(results)]
 
 
@@ -390,7 +431,10 @@ vnoise_input noise_input 0 dc 0 ac 1
 rnoise_input noise_input 0 1
 .control
 set num_threads=1
-{power_up}
+{newton}
+op
+let d2_offset = v(xfront.xfe.d2) - v(xfront.xfe.vref_filtered)
+echo "d2_offset_v = $&d2_offset"
 noise v(mu_out) vnoise_input dec 10 0.1 10meg 1
 setplot noise1
 set filetype=ascii
@@ -402,15 +446,16 @@ print all
 """
 
 
-def noise_temperatures(setup, sweeps):
-    """Both ends and 27 C. Noise needs its own operating point, which Newton does not reach at
-    110 C unless the corner itself is hot, so elsewhere the hot end is the highest temperature
-    of the sweeps up to 95 C."""
-    temperatures = [sweep.temperature for sweep in sweeps]
-    hot = max(temperatures)
-    if setup.temperature < hot:
-        hot = max(value for value in temperatures if value <= NOISE_HOT_LIMIT_C + 1e-9)
-    return [min(temperatures), 27.0, hot]
+def noise_candidates(setup, sweeps):
+    """Both ends and 27 C, each with the temperatures to fall back on. Noise needs its own
+    operating point, which Newton does not reach at 110 C unless the corner itself is hot, so
+    elsewhere the hot end is the highest temperature of the sweeps up to 95 C, or the next
+    lower ones where Newton fails there too."""
+    temperatures = sorted(sweep.temperature for sweep in sweeps)
+    by_temperature = {sweep.temperature: sweep for sweep in sweeps}
+    hot = [value for value in temperatures if value <= NOISE_HOT_LIMIT_C + 1e-9 or setup.temperature >= value]
+    hot = sorted(hot, reverse=True)[:NOISE_TRIES]
+    return [[by_temperature[min(temperatures)]], [by_temperature[27.0]], [by_temperature[value] for value in hot]]
 
 
 def noise_deck(setup, sweep):
@@ -420,7 +465,19 @@ def noise_deck(setup, sweep):
     return NOISE_DECK.format(temperature=temperature, header=setup.header_at(temperature), netlist=setup.netlist,
                              guesses=guesses,
                              loads=LOADED_FRONT_END.format(root=setup.root), ictat=ictat, iptat=iptat,
-                             total2=(iptat + ictat) ** 2, power_up=POWER_UP)
+                             total2=(iptat + ictat) ** 2, newton=NEWTON_ONLY)
+
+
+def noise_offset(log, where):
+    """d2 less V_REF at the noise run's operating point, as the deck prints it."""
+    found = D2_OFFSET.search(log)
+    if not found:
+        raise SimulationError(f"{where}: the noise deck printed no d2 offset")
+    offset = float(found.group(1))
+    if not abs(offset) <= D2_OFFSET_LIMIT_V:
+        raise SimulationError(f"{where}: d2 sits {offset * 1e3:.1f} mV from V_REF at the noise run's "
+                              f"operating point, so the front end is not in its running state")
+    return offset
 
 
 def read_ascii_raw(path):
@@ -444,13 +501,26 @@ def read_ascii_raw(path):
     return {name: table[:, index] for index, name in enumerate(names)}
 
 
-def front_end_noise(setup, sweeps):
-    """Noise at the operating point of each sweep result. Returns {temperature: raw vectors}."""
-    jobs = [(f"noise_{sweep.temperature:g}", noise_deck(setup, sweep), [f"noise_{sweep.temperature:g}.raw"])
-            for sweep in sweeps]
-    run_all(setup, jobs)
-    return {sweep.temperature: read_ascii_raw(setup.folder / "model" / f"noise_{sweep.temperature:g}.raw")
-            for sweep in sweeps}
+def front_end_noise(setup, groups):
+    """Noise at the operating point of the first sweep result of each group that Newton solves.
+    Returns {temperature: raw vectors}."""
+    folder = setup.folder / "model"
+
+    def solve(candidates):
+        for index, sweep in enumerate(candidates):
+            name = f"noise_{sweep.temperature:g}"
+            try:
+                log = run_deck(setup, name, noise_deck(setup, sweep), [f"{name}.raw"])
+                noise_offset(log, name)
+                return sweep.temperature, read_ascii_raw(folder / f"{name}.raw")
+            except SimulationError as problem:
+                if index == len(candidates) - 1:
+                    raise
+                print(f"model: {problem}; taking the noise at {candidates[index + 1].temperature:g} C instead",
+                      flush=True)
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return dict(pool.map(solve, groups))
 
 
 def charge_per_bit(setup):
