@@ -52,12 +52,12 @@ flow in the same run. The model's rows come from other runs, named below the tab
 | Loop recovery after a 1 us kick on vgn or vbp (recovery), worse kick | 100 us max | 75.6 us | 97.3 us | 61.5 us | met |
 | Trimmed front-end error at 110 C, 3 sigma of 20 samples (mismatch) | +-2 C | +1.85 C | -1.87 C | +2.44 C | met at tt (the specification's row); missed at fast_hot, pending |
 | Trimmed front-end error at -20 C, 3 sigma of 20 samples (mismatch) | +-2 C | +1.67 C | +2.11 C | +1.40 C | met at tt (the specification's row); missed at slow_cold, pending |
-| Trimmed inaccuracy after a 27 C trim, abs(mean) + 3 sigma (model) | 2 C max | 2.57 C | not measured | not measured | missed, pending (a refit to a = 8.75 gives 1.87 C) |
-| Resolution, 512-cycle conversion, estimate from .noise (model) | 0.05 C max | 0.026 C | not measured | not measured | met at tt; the model bench fails at slow_cold and fast_hot |
+| Trimmed inaccuracy after a 27 C trim, abs(mean) + 3 sigma (model) | 2 C max | 1.69 C | 2.59 C | 2.23 C | met at tt, missed at slow_cold and fast_hot, pending |
+| Resolution, 512-cycle conversion, estimate from .noise (model) | 0.05 C max | 0.022 C | 0.023 C | 0.022 C | met |
 | Model minus transistors at 27 C, whole report (agreement) | +-0.3 C | -0.53 C | | | missed, pending |
 
-The model's rows come from `signoff sim signoff/husotherm.toml model --corner tt` and
-`signoff sim signoff/husotherm.toml agreement --corner tt` on the commits of the model (the agreement on 19f12fe, the model bench on the final one)
+The model's rows come from `signoff sim signoff/husotherm.toml model --corner CORNER` at each
+corner and `signoff sim signoff/husotherm.toml agreement --corner tt` on the commits of the model (the agreement on 19f12fe, the model bench on the final one)
 (model, extracted fe_core), not from the CI run; doc/model.md describes the model and
 doc/error_budget.md gives its budget source by source. The same CI run met the crossing cases
 kept as rows: start-up in 40.5 us at slow_cold with vdda

@@ -608,7 +608,8 @@ step, and at 107.5 C that failed with 'timestep too small' on an npn13G2 of Q8 (
 7.5 C and of 2.5 C alike). With self-heating switched off in a copy of the deck (selft=0 on
 every npn13G2, a rise under 1 mK at these currents), Newton still failed at every point of the
 mismatch sweep at 110 C and the run was stopped after 10 minutes. The model bench therefore
-fails at slow_cold, and its rows are not measured there. Open.
+failed at slow_cold, and its rows were not measured there. Mended, see "Model bench restarted
+its sweeps where Newton cannot start".
 
 ## CTAT bench powered up into the high-current state at tt and 2.97 V
 
@@ -633,8 +634,9 @@ another, without figures. On the circuit before those changes the same sweep con
 continuation and the bench finished at tt in about 15 minutes. The conversion header was
 therefore fitted from that earlier model run at tt (R_CTAT scaled to 70 units in the model,
 A = 649.363 C, B = 264.182 C, trimmed error 1.87 C there) with `make model-conversion`, and it
-must be fitted again once the model bench runs on the present circuit. Not mended yet: the
-model and agreement benches are expected to run out of time in CI.
+must be fitted again once the model bench runs on the present circuit. The model bench was
+mended later (see "Model bench restarted its sweeps where Newton cannot start"), and at tt it
+now finishes in about 5 minutes. The agreement bench has not been run since.
 
 
 ## Model bench found no operating points at fast_hot in reasonable time
@@ -644,4 +646,40 @@ failed at the 107th step near 101 C in a second run of the same deck with a step
 part in 1e9. The fallback chain of temperatures then needed the power-up transient at every
 mismatch step from 101 C to 93 C, about a minute each, and was stopped. Sweeping the mismatch
 steps inside 5 C temperature steps failed at 105 C. Each failure names an npn13G2 of Q8.
-The model bench is therefore not measured at fast_hot. Open.
+The model bench was therefore not measured at fast_hot. Mended, see "Model bench restarted its
+sweeps where Newton cannot start".
+
+## Model bench restarted its sweeps where Newton cannot start
+
+At slow_cold the chain of temperatures failed at 101.3 C, where the deck's first point at
+92.7 C already needed the power-up transient and the npn13G2 thermal limiter received NaN. No
+operating point was missing. A DC temperature sweep of the unperturbed front end from the
+settled values of 84 C converged at every point to 110 C in steps of 0.5, 2.2, 4.3 and 8.7 C,
+on a smooth line from 554 nA of I_PTAT at 84 C to 594 nA at 110 C, with d2 1.3 mV below V_REF
+(the chain's deck rerun in ngspice at slow_cold, extracted fe_core).
+
+The cause is in ngspice. The first point of every analysis, and the first point after every wrap
+of a nested DC sweep, is solved from junction guesses with the deck's .nodeset, not from the
+last solution. With slow npn13G2 that Newton fails from about 90 C up even when the .nodeset
+holds the exact solution: an op at 110 C from the settled values of 110 C failed, while the
+decks that started at 84 C converged. Every step deck of the chain started at a hot temperature,
+and the whole-range sweep, which wraps at the corner's own temperature, crossed 9 C per step,
+so each point that Newton missed went to gmin stepping, source stepping and the power-up
+transient. Source stepping is unsafe here. From the exact solution at 110 C it ended at 2.24 uA
+with d2 at 0.74 V against a V_REF of 1.24 V, the front end's high-current state, and a nested
+sweep with the temperature outside the mismatch steps landed in the same state at its first
+wrap (84 to 92.7 C).
+
+Fix: the bench solves the unperturbed front end once at the corner's own temperature (start
+run) and refuses it off the running state. Every segment run starts from that solution, wraps
+only at the corner's temperature, and moves in temperature steps of at most 3 C with Newton
+alone (`optran 1 0 0 0 10u 0`, no gmin or source stepping and no transient), so a missed point
+stops the run rather than changing the state. A failed segment is repeated with steps half as
+long, twice at most. Every kept point must hold I_PTAT above 0.2 uA and d2 within 10 mV of
+V_REF. The noise runs take Newton alone from the swept node voltages and are checked the same
+way. At slow_cold Newton failed at 92.7 C there, so the hot end of the noise estimate is 84 C.
+At fast_hot and at tt Newton from the loop bench's guesses fails at the corner's own
+temperature, and the start run takes the power-up transient once. At slow_cold and 84 C the
+new sweep agreed with an op at 84 C followed by the mismatch steps there within 1.2e-7 of each
+current, and every step's effect within 2e-5 of the largest. The bench now finishes at
+slow_cold and fast_hot (figures in the sensor model document, section "Corners").

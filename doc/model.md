@@ -37,20 +37,32 @@ $SIGNOFF_DIR/model, at most two at a time:
 | Run | What it gives |
 |---|---|
 | rppd_mismatch | sigma of one rppd unit at the drawn size, from 2000 units of the kit's mismatch library |
-| segment_E, for E each of -20, 27 and 110 C but the corner's own | operating points of the loaded front end (benches/frontend_loads.inc) and every mismatch step, from the corner's temperature to E in steps of at most 9 C |
+| start_C, at the corner's own temperature C | the unperturbed operating point of the loaded front end (benches/frontend_loads.inc) |
+| segment_E, for E each of -20, 27 and 110 C but the corner's own | operating points and every mismatch step from the corner's temperature to E |
 | charge | charge per bit of I_PTAT and I_CTAT through dac_steer, OTA1 and the dumper |
 | noise_T at -20 C, 27 C and the hot end | .noise of the loaded front end with the CTAT source |
 
-The corner's own temperature is solved from the loop bench's operating-point guesses. Each
-further temperature, in steps of at most 9 C towards 27 C and both ends of the range, is solved
-in a run of its own from the node voltages of the one before (step_E_T runs), by a DC sweep of
-the temperature over that step with the mismatch steps outside it. Newton from a guess, even from
-the settled node voltages of a nearby temperature, fails at 110 C with typical and slow npn13G2,
-and so does the power-up transient. Where such a chain fails, the part of the range is tried
-once more as one run that solves every mismatch step at the corner's temperature and sweeps the
-temperature from there (segment_E runs). At tt the chains give 17 temperatures. A noise run needs
-its own operating point, so the hot end of the noise estimate is the highest swept temperature
-up to 95 C (93.4 C at tt) unless the corner itself is hot.
+The start run solves the corner's own temperature from the loop bench's operating-point
+guesses, with the power-up transient as fallback. The bench refuses that point, and every point
+after it, unless I_PTAT exceeds 0.2 uA and d2 sits within 10 mV of V_REF, which rules out the
+zero-current state and the high-current one.
+
+Each segment run starts from the node voltages of the start run. For every mismatch step it
+solves the corner's temperature and carries the point to E by a DC sweep of the temperature in
+steps of at most 3 C, of which every third is kept, so that kept temperatures lie at
+most 9 C apart and include 27 C and both ends. Where two segments overlap, the one to 27 C is
+kept. The sweep must restart at the corner's temperature and nowhere else, because ngspice
+solves the first point of an analysis, and the first point after every wrap of a nested sweep,
+from junction guesses, and with slow npn13G2 that fails from about 90 C up even from the exact
+node voltages. The segment runs use Newton alone (no gmin or source stepping and no transient),
+because source stepping from a missed point can land in the high-current state. A segment that
+fails is run again with steps half as long, twice at most. At every corner the segments give 17
+temperatures.
+
+A noise run needs its own operating point, which Newton alone finds from the swept node
+voltages, and the run is checked for the running state like the sweeps. The hot end of the
+noise estimate is the highest kept temperature up to 95 C at which Newton converges, up to three
+tries (93.4 C at tt, 84 C at slow_cold), unless the corner itself is hot.
 
 ### Mismatch steps
 
@@ -168,7 +180,27 @@ failure log).
 
 ## Corners
 
-The model bench fails at slow_cold, where no operating point is found at 110 C by the
-temperature sweep or by the power-up transient, and at fast_hot, where the sweep fails near
-100 C at some mismatch steps and the fallback needs the power-up transient at every step. Neither
-of its rows is measured at those corners.
+The model bench runs at every corner. The figures below come from
+`signoff sim signoff/husotherm.toml model --corner CORNER` on the present circuit (model,
+extracted fe_core, the other cells' schematics), with the conversion header of today (R_CTAT
+70 units, A = 649.36 C). They supersede the section "Figures at tt" above, which was taken on
+the circuit before the longer signal units, the split vcm and R_CTAT at 70 units.
+
+| Figure | slow_cold | tt | fast_hot |
+|---|---|---|---|
+| I_PTAT, I_CTAT at 27 C | 466.0 nA, 578.6 nA | 512.3 nA, 630.4 nA | 568.9 nA, 696.1 nA |
+| Trimmed inaccuracy, worst (at 110 C) | 2.59 C | 1.69 C | 2.23 C |
+| at -20 C | 2.08 C | 1.65 C | 1.39 C |
+| Bow after the trim, -20 C and 110 C | +1.20 C, -0.95 C | +0.80 C, -0.03 C | +0.53 C, +0.56 C |
+| Mismatch alone, 3 sigma, -20 C and 110 C | 0.71 C, 1.10 C | 0.71 C, 1.12 C | 0.70 C, 1.13 C |
+| Resolution, estimate from .noise, worst (at 27 C) | 0.023 C rms | 0.022 C rms | 0.022 C rms |
+| Hot end of the noise estimate | 84 C | 93.4 C | 110 C |
+| Wall time of the bench | 3 min 41 s, 4 min 38 s | 5 min 13 s | 5 min 31 s |
+
+The wall times were taken with other simulations sharing the machine, and slow_cold was run
+twice with the same figures. At tt and fast_hot the start run takes the power-up transient, 1.5
+to 2 minutes of each run. The trimmed inaccuracy misses the specification's 2 C at slow_cold and
+fast_hot. The mismatch alone is nearly the same at every corner, so the difference is the bow
+after the trim, which the process corner tilts. At tt the refit gives A = 649.57 C and
+B = 264.25 C for the 70 units of today (1.66 C), against the header's 649.363 C and 264.182 C,
+which were fitted on the earlier circuit.
