@@ -668,7 +668,9 @@ so each point that Newton missed went to gmin stepping, source stepping and the 
 transient. Source stepping is unsafe here. From the exact solution at 110 C it ended at 2.24 uA
 with d2 at 0.74 V against a V_REF of 1.24 V, the front end's high-current state, and a nested
 sweep with the temperature outside the mismatch steps landed in the same state at its first
-wrap (84 to 92.7 C).
+wrap (84 to 92.7 C). The stall at tt ("Model bench stalled on the resized, split circuit") has
+the same cause: Newton from the guesses fails at 27 C there, and the first deck of the chain,
+rerun in ngspice with ngspice's default fallbacks, ended its first mismatch step at 1.95 uA.
 
 Fix: the bench solves the unperturbed front end once at the corner's own temperature (start
 run) and refuses it off the running state. Every segment run starts from that solution, wraps
