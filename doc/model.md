@@ -106,21 +106,24 @@ and 1/f noise. The bench counts the rppd instances with a non-zero contribution
 
 ## Figures at tt
 
-All from `signoff sim signoff/husotherm.toml model --corner tt` (model, extracted fe_core, the
-other cells' schematics), with the logic's conversion of today (A = 654.61 C, a = 8.5):
+All from `make budget`, which runs `signoff sim signoff/husotherm.toml model --corner tt` (model,
+extracted fe_core, the other cells' schematics, in build/model/budget), with the logic's
+conversion of today (R_CTAT 70 units, a = 8.75, A = 649.56 C):
 
 | Figure | Value |
 |---|---|
-| I_PTAT, I_CTAT at 27 C | 512.3 nA, 648.9 nA |
+| I_PTAT, I_CTAT at 27 C | 512.3 nA, 630.4 nA |
 | dVBE at 27 C | 55.04 mV, 2.34 % above (kT/q) ln 8 |
-| Charge error of a bit 0, a bit 1 | +0.016 %, -0.011 % |
-| Trimmed inaccuracy, abs(mean) + 3 sigma, worst at 110 C | 2.57 C |
-| at -20 C | 1.68 C |
-| Systematic bow after the trim, -20 C and 110 C | +0.63 C, +0.69 C |
-| Mismatch alone, 3 sigma, -20 C and 110 C | 0.87 C, 1.39 C |
-| Resolution, estimate from .noise, worst (-20 C) | 0.026 C rms (flicker 0.024, thermal 0.009, quantization 0.008) |
+| Charge error of a bit 0, a bit 1 | +0.007 %, -0.003 % |
+| Trimmed inaccuracy, abs(mean) + 3 sigma, worst at 110 C | 1.66 C |
+| at -20 C | 1.64 C |
+| Systematic bow after the trim, -20 C and 110 C | +0.78 C, 0.00 C |
+| Mismatch alone, 3 sigma, -20 C and 110 C | 0.71 C, 1.12 C |
+| Resolution, estimate from .noise, worst (27 C) | 0.022 C rms (flicker 0.019, thermal 0.008, quantization 0.008) |
 
-The source-by-source budget is in the error budget document, which `make budget` writes.
+The source-by-source budget is in the error budget document, which `make budget` writes. The
+longer PMOS signal units cut their share at 110 C from 1.09 C to 0.73 C against the circuit
+before them (the same bench on that circuit), and Q_C, Q1 and N1/N2 now come close to it.
 
 ### Model against the mismatch bench
 
@@ -134,28 +137,29 @@ that review's split did not count.
 
 ## Refit of a, A and B
 
-The refit (sensor.refit) searches R_CTAT from 56 to 80 units against the 8 units of R_PTAT, and
-for each count the A that makes the largest |mean| + 3 sigma of the trimmed error smallest, with
-B set so that the nominal sensor reads 27 C at 27 C. Another count is evaluated on today's circuit
-by scaling I_CTAT. At tt (same run as above, mismatch and global spread included, quantization
-left out of the search):
+The refit (sensor.refit) evaluates another R_CTAT unit count against the 8 units of R_PTAT by
+scaling I_CTAT, and for each count takes the A that makes the largest |mean| + 3 sigma of the
+trimmed error smallest, with B set so that the nominal sensor reads 27 C at 27 C. At tt (the run
+above, mismatch and global spread included), `scripts/fit_conversion.py --model --ctat-units N`
+gives:
 
 | R_CTAT units | a | A (C) | Largest trimmed error (C) |
 |---|---|---|---|
-| 68 (today) | 8.5 | 650.13 | 1.99 |
-| 69 | 8.625 | 649.52 | 1.90 |
-| 70 | 8.75 | 649.36 | 1.87 |
-| 71 | 8.875 | 649.64 | 1.89 |
-| 72 | 9.0 | 649.94 | 1.90 |
+| 66 | 8.25 | 652.13 | 2.01 |
+| 68 | 8.5 | 650.63 | 1.82 |
+| 69 | 8.625 | 649.96 | 1.74 |
+| 70 (today) | 8.75 | 649.56 | 1.66 |
+| 71 | 8.875 | 649.82 | 1.68 |
+| 72 | 9.0 | 650.14 | 1.69 |
+| 74 | 9.25 | 650.96 | 1.72 |
 
-70 units is chosen. Through the modulator and the logic it gives 1.87 C (refit_trimmed_error_c),
-against 2.57 C with today's a and conversion. The search favours a bow at the cold end, where
-the mismatch is smaller: with 70 units the nominal error after the trim is +0.78 C at -20 C and
--0.03 C at 110 C.
+The 70 units that fe_core and its layout draw stay the best count. The search favours a bow at
+the cold end, where the mismatch is smaller: the nominal error after the trim is +0.78 C at
+-20 C and 0.00 C at 110 C.
 
 `make model-conversion` writes rtl/husotherm_conversion.svh from the model results of
 `make budget` for the circuit's own R_CTAT count (`--search` also picks the count). The header
-is to be regenerated once R_CTAT has its new count in fe_core and its layout.
+of today was written so (A = 649.5647 C, B = 264.2460 C).
 
 ## Agreement
 
@@ -182,9 +186,9 @@ failure log).
 
 The model bench runs at every corner. The figures below come from
 `signoff sim signoff/husotherm.toml model --corner CORNER` on the present circuit (model,
-extracted fe_core, the other cells' schematics), with the conversion header of today (R_CTAT
-70 units, A = 649.36 C). They supersede the section "Figures at tt" above, which was taken on
-the circuit before the longer signal units, the split vcm and R_CTAT at 70 units.
+extracted fe_core, the other cells' schematics), with the conversion header that was fitted on
+the circuit before the longer signal units and the split vcm (R_CTAT 70 units, A = 649.36 C).
+The header of today (A = 649.56 C) gives 1.66 C at tt, as "Figures at tt" shows.
 
 | Figure | slow_cold | tt | fast_hot |
 |---|---|---|---|
@@ -201,6 +205,5 @@ The wall times were taken with other simulations sharing the machine, and slow_c
 twice with the same figures. At tt and fast_hot the start run takes the power-up transient, 1.5
 to 2 minutes of each run. The trimmed inaccuracy misses the specification's 2 C at slow_cold and
 fast_hot. The mismatch alone is nearly the same at every corner, so the difference is the bow
-after the trim, which the process corner tilts. At tt the refit gives A = 649.57 C and
-B = 264.25 C for the 70 units of today (1.66 C), against the header's 649.363 C and 264.182 C,
-which were fitted on the earlier circuit.
+after the trim, which the process corner tilts. A one-point trim removes an offset, not a
+tilt, so the corners' bow stays in the trimmed figure whatever A is chosen at tt.
