@@ -23,6 +23,7 @@ def build(setup):
     width, length = resistors[0].width, resistors[0].length
     statistics.rppd_size = (width, length)
     statistics.rppd_sigma = blocks.resistor_sigma(setup, width, length)
+    statistics.hbt_library = setup.library("cornerHBT.lib")[1].lower()
     print(f"model: rppd unit sigma {100 * statistics.rppd_sigma:.3f} % at w {width * 1e6:g} um, l {length * 1e6:g} um "
           f"(kit mismatch library, {blocks.RESISTOR_SAMPLES} units)", flush=True)
     perturbation = Perturbation(setup.cells, blocks.FRONT_END_CELLS, statistics)
@@ -84,12 +85,19 @@ def figures(model, conversion, refit=False):
     out["bow_hot_c"] = bow[hot]
 
     # Trimmed error, every source
-    errors = sensor.trimmed_errors(model, conversion)
+    drawn = sensor.global_spread_drawn(model)
+    errors = sensor.trimmed_errors(model, conversion, include_global=drawn)
     envelope = mismatch.three_sigma_envelope(errors)
+    out["global_spread_drawn"] = int(drawn)
     out["trimmed_error_cold_c"] = envelope[cold]
     out["trimmed_error_hot_c"] = envelope[hot]
     out["trimmed_error_c"] = float(envelope.max())
     out["trimmed_error_worst_temperature_c"] = float(model.temperatures[int(envelope.argmax())])
+
+    # Global spread drawn once more at a corner library, for comparison only
+    if not drawn:
+        twice = mismatch.three_sigma_envelope(sensor.trimmed_errors(model, conversion))
+        out["trimmed_error_global_twice_c"] = float(twice.max())
 
     # Per-device mismatch alone, as the mismatch bench draws it
     alone = sensor.mismatch_only(model, gain)

@@ -41,6 +41,7 @@ class Statistics:
     npn_is_global_sigma: float
     rppd_sigma: float = 0.0
     rppd_size: tuple = (0.0, 0.0)
+    hbt_library: str = "hbt_typ"
 
     def mos_area_um2(self, group):
         return group.multiplier * group.width * group.length * 1e12

@@ -14,6 +14,7 @@ from model.netlist import NetlistError, spice_number
 
 HOT_C, COLD_C = 110.0, -20.0
 REFIT_SPAN = 12
+TYPICAL_HBT = "hbt_typ"
 
 
 def modulator_coefficients(cells, modulator_text, density):
@@ -130,6 +131,13 @@ def mismatch_only(model, gain):
     mu = model.drawn_mu(ptat, ctat)
     errors = mismatch.trimmed(gain * mu, model.temperatures)
     return 3 * errors.std(axis=0)
+
+
+def global_spread_drawn(model):
+    """Whether the draws add the global saturation-current spread. A corner's own HBT library
+    already sits at its 3-sigma saturation current (vbic_is 0.74 or 1.26), so there the spread
+    is not drawn a second time."""
+    return model.statistics.get("hbt_library", TYPICAL_HBT).startswith(TYPICAL_HBT)
 
 
 def trimmed_errors(model, conversion, ctat_units=None, include_global=True):

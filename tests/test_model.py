@@ -1,6 +1,7 @@
 """Model arithmetic and readers"""
 
 import math
+from types import SimpleNamespace
 from pathlib import Path
 
 import numpy
@@ -296,3 +297,9 @@ def test_model_header_needs_results(tmp_path):
 
     assert fit_conversion.main(["--model", str(tmp_path / "absent.json"), str(tmp_path / "out.svh")]) == 1
     assert not (tmp_path / "out.svh").exists()
+
+
+def test_global_spread_drawn_at_typical_hbt_only():
+    for library, drawn in (("hbt_typ", True), ("hbt_typ_stat", True), ("hbt_wcs", False), ("hbt_bcs", False)):
+        model = SimpleNamespace(statistics={"hbt_library": library})
+        assert sensor.global_spread_drawn(model) is drawn

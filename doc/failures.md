@@ -685,3 +685,24 @@ temperature, and the start run takes the power-up transient once. At slow_cold a
 new sweep agreed with an op at 84 C followed by the mismatch steps there within 1.2e-7 of each
 current, and every step's effect within 2e-5 of the largest. The bench now finishes at
 slow_cold and fast_hot (figures in the sensor model document, section "Corners").
+
+## Trimmed inaccuracy at the slow and fast corners counted the global spread twice
+
+With the sweeps mended, the model bench gave 2.59 C at slow_cold and 2.23 C at fast_hot against
+the specification's 2 C (signoff sim model at each corner, extracted fe_core, conversion of the
+earlier circuit). The Monte Carlo drew the global npn13G2 saturation-current spread (8.7 %) at
+every corner, but those corners load hbt_wcs and hbt_bcs, whose vbic_is of 0.74 and 1.26 is
+already the 3-sigma end of that spread, so the draws reached a saturation current beyond the
+kit's own corner. Fix: the global spread is drawn only where the corner loads the typical HBT
+library, and the bench prints the figure with it drawn once more beside the row's figure. With
+today's conversion (A = 649.56 C) the bench gives 1.72 C at fast_hot (2.26 C with the spread
+drawn again, build/runs/model_fast_hot) and 2.03 C at slow_cold (2.57 C, build/runs/model_slow_cold).
+
+slow_cold still misses by 0.03 C. Its bow after the 27 C trim is +1.19 C at -20 C and -0.92 C at
+110 C. Most of it is the corner's low saturation current: VBE is higher by about
+(kT/q) ln(1/0.74), an error with the shape of a PTAT voltage, which a one-point offset trim
+removes at 27 C only, and which leaves about 1.2 C at 110 C at the 3-sigma end (the budget's
+global line at tt). The per-device mismatch adds 0.71 C and 1.10 C (3 sigma). Open: a figure
+under 2 C needs the mismatch at 110 C to fall by about 3 %, for example twice the npn13G2 units
+of Q_C or twice the area of N1 and N2 (0.49 and 0.47 C of the 1.14 C at 110 C in the budget at
+tt), which changes the drawn core.

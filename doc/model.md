@@ -91,6 +91,12 @@ temperature goes through the modulator and the logic, and a one-point trim at 27
 1/64 C is applied. The trimmed inaccuracy is the largest |mean| + 3 sigma over the
 temperatures, so the systematic bow is in it.
 
+The global draw is made only where the corner loads the kit's typical HBT library. The slow and
+fast corners load hbt_wcs and hbt_bcs, whose saturation current (vbic_is 0.74 and 1.26) is
+already the 3-sigma end of the same 8.7 % spread, so there the draws hold per-device mismatch
+about the corner's own point. The bench prints global_spread_drawn, and at such a corner also
+trimmed_error_global_twice_c, the figure with the spread drawn once more, for comparison.
+
 ## Noise
 
 The noise run's output is a noiseless source that forms the deviation of mu from both output
@@ -186,24 +192,27 @@ failure log).
 
 The model bench runs at every corner. The figures below come from
 `signoff sim signoff/husotherm.toml model --corner CORNER` on the present circuit (model,
-extracted fe_core, the other cells' schematics), with the conversion header that was fitted on
-the circuit before the longer signal units and the split vcm (R_CTAT 70 units, A = 649.36 C).
-The header of today (A = 649.56 C) gives 1.66 C at tt, as "Figures at tt" shows.
+extracted fe_core, the other cells' schematics) with the conversion of today (A = 649.56 C):
+`make budget` for tt (build/model/budget) and runs in build/runs/model_slow_cold and
+build/runs/model_fast_hot. At slow_cold and fast_hot the global saturation-current spread is not
+drawn again (see "Monte Carlo").
 
 | Figure | slow_cold | tt | fast_hot |
 |---|---|---|---|
 | I_PTAT, I_CTAT at 27 C | 466.0 nA, 578.6 nA | 512.3 nA, 630.4 nA | 568.9 nA, 696.1 nA |
-| Trimmed inaccuracy, worst (at 110 C) | 2.59 C | 1.69 C | 2.23 C |
-| at -20 C | 2.08 C | 1.65 C | 1.39 C |
-| Bow after the trim, -20 C and 110 C | +1.20 C, -0.95 C | +0.80 C, -0.03 C | +0.53 C, +0.56 C |
+| Charge error of a bit 0, a bit 1 | +0.027 %, -0.015 % | +0.007 %, -0.003 % | -0.025 %, +0.036 % |
+| Untrimmed reading at 27 C, nominal | -1.41 C | -0.02 C | +0.77 C |
+| Trimmed inaccuracy, worst (at 110 C) | 2.03 C | 1.66 C | 1.72 C |
+| at -20 C | 1.90 C | 1.64 C | 1.21 C |
+| with the global spread drawn again, worst | 2.57 C | | 2.26 C |
+| Bow after the trim, -20 C and 110 C | +1.19 C, -0.92 C | +0.78 C, 0.00 C | +0.52 C, +0.59 C |
 | Mismatch alone, 3 sigma, -20 C and 110 C | 0.71 C, 1.10 C | 0.71 C, 1.12 C | 0.70 C, 1.13 C |
 | Resolution, estimate from .noise, worst (at 27 C) | 0.023 C rms | 0.022 C rms | 0.022 C rms |
-| Hot end of the noise estimate | 84 C | 93.4 C | 110 C |
-| Wall time of the bench | 3 min 41 s, 4 min 38 s | 5 min 13 s | 5 min 31 s |
 
-The wall times were taken with other simulations sharing the machine, and slow_cold was run
-twice with the same figures. At tt and fast_hot the start run takes the power-up transient, 1.5
-to 2 minutes of each run. The trimmed inaccuracy misses the specification's 2 C at slow_cold and
-fast_hot. The mismatch alone is nearly the same at every corner, so the difference is the bow
+Each run took 4 to 6 minutes of wall time with other simulations sharing the machine. At tt and
+fast_hot the start run takes the power-up transient, 1.5 to 2 minutes of each run. The hot end
+of the noise estimate is 84 C at slow_cold, where Newton alone fails at 92.7 C, 93.4 C at tt
+and 110 C at fast_hot. The trimmed inaccuracy misses the specification's 2 C at slow_cold by
+0.03 C. The mismatch alone is nearly the same at every corner, so the difference is the bow
 after the trim, which the process corner tilts. A one-point trim removes an offset, not a
-tilt, so the corners' bow stays in the trimmed figure whatever A is chosen at tt.
+tilt, so the corner's bow stays in the trimmed figure whatever A is chosen at tt.
