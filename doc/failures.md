@@ -706,3 +706,20 @@ global line at tt). The per-device mismatch adds 0.71 C and 1.10 C (3 sigma). Op
 under 2 C needs the mismatch at 110 C to fall by about 3 %, for example twice the npn13G2 units
 of Q_C or twice the area of N1 and N2 (0.49 and 0.47 C of the 1.14 C at 110 C in the budget at
 tt), which changes the drawn core.
+
+## Model and transistors still differ by -0.34 C with vcm split
+
+On the present circuit the report bench at tt (signoff sim report, extracted fe_core, conversion
+of the earlier circuit) decoded 1748 codes with a bitstream mean of 0.44891, and the model of
+`make budget` decodes 1726 codes through the same conversion (nominal mu 0.44837), so delta_c is
+-0.34 C against the 0.3 C row, from two separate runs decoded together. The split of vcm and
+C1 at 4.8 pF cut the difference of mu from 8.1e-4 to 5.4e-4.
+
+The bit edges were looked at next. In the comparator bench at tt (a copy of its deck with the
+edges written out) bs rises 3.20 ns and falls 3.95 ns after the latch clock, and with ideal
+currents the steering delivers 0.7 fC more of I_CTAT's sign into the summing node at each pair
+of edges than bits of exactly one period would, as if each run of bit 1 were 0.64 ns longer.
+With 0.35 runs of bit 1 a cycle (the model's modulator at mu 0.448) that lowers the transistors'
+mu by about 2.2e-4 against the model, the opposite sign of the difference, so the cause lies
+elsewhere and is larger than 5.4e-4. Open: the model has no block run that shows it, and the
+row stays pending.
