@@ -11,7 +11,7 @@ venb en_b 0 0
 xcore vdda 0 vgn vgp vcn vcp d2 vbe iptat rctat fe_core
 xbias vdda 0 vgn vbp vcn vcp vref vref_filtered vcm vcm_sc fe_bias
 xota vdda 0 en_b vbp vref_filtered d2 vgn fe_ota
-xstart vdda 0 en en_b vbp vgp vgn d2 vref vref_filtered fe_startup
+xstart vdda 0 en en_b vbp vgp vgn d2 vref vref_filtered vcp fe_startup
 xctat vdda_ctat 0 en_b vbp vbe sense rctat ictat_source ctat_source
 vcell_ctat vdda vdda_ctat dc 0
 

@@ -15,6 +15,7 @@ C {iopin.sym} -400 -140 0 0 {name=p7 lab=vgn}
 C {iopin.sym} -400 -110 0 0 {name=p8 lab=d2}
 C {iopin.sym} -400 -80 0 0 {name=p9 lab=vref}
 C {iopin.sym} -400 -50 0 0 {name=p10 lab=vref_filtered}
+C {iopin.sym} -400 -20 0 0 {name=p11 lab=vcp}
 T {power-down clamps} -40 -70 0 0 0.3 0.3 {}
 T {every start begins from the same state} -40 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MCP l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -145,7 +146,21 @@ C {lab_pin.sym} 540 810 0 1 {name=l103 lab=vref_filtered}
 C {lab_pin.sym} 500 840 0 0 {name=l104 lab=xb}
 C {lab_pin.sym} 540 870 0 1 {name=l105 lab=vref}
 C {lab_pin.sym} 540 840 0 1 {name=l106 lab=vss}
-T {wire loads} -40 1050 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1120 0 0 {name=CW1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 0 1090 0 1 {name=l61 lab=x}
-C {lab_pin.sym} 0 1150 0 1 {name=l62 lab=vss}
+T {PMOS cascode preset} -40 1050 0 0 0.3 0.3 {}
+T {Hold vcp low from enable until the latch flips, so the PMOS cascodes conduct as soon as vgn rises. Fed from vbp alone, vcp comes down only after the replica, and the latch would release d2 while the PMOS side still carried nothing.} -40 1070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1120 0 0 {name=MPV1 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {strong against PBC, which gives under 1 uA at full VSG} -20 1165 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 1090 0 1 {name=l109 lab=vcp}
+C {lab_pin.sym} -20 1120 0 0 {name=l110 lab=xb}
+C {lab_pin.sym} 20 1150 0 1 {name=l111 lab=pv}
+C {lab_pin.sym} 20 1120 0 1 {name=l112 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 1120 0 0 {name=MPV2 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {off in power-down, where xb is high} 240 1165 0 0 0.15 0.15 {}
+C {lab_pin.sym} 280 1090 0 1 {name=l113 lab=pv}
+C {lab_pin.sym} 240 1120 0 0 {name=l114 lab=en}
+C {lab_pin.sym} 280 1150 0 1 {name=l115 lab=vss}
+C {lab_pin.sym} 280 1120 0 1 {name=l116 lab=vss}
+T {wire loads} -40 1330 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1400 0 0 {name=CW1 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 0 1370 0 1 {name=l61 lab=x}
+C {lab_pin.sym} 0 1430 0 1 {name=l62 lab=vss}

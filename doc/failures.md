@@ -645,3 +645,58 @@ part in 1e9. The fallback chain of temperatures then needed the power-up transie
 mismatch step from 101 C to 93 C, about a minute each, and was stopped. Sweeping the mismatch
 steps inside 5 C temperature steps failed at 105 C. Each failure names an npn13G2 of Q8.
 The model bench is therefore not measured at fast_hot. Open.
+
+## Cold start at slow MOS with fast passives ended in the high-current state
+
+At ss MOS with bcs passives and npn13G2, -20 C and 2.97 V (make crossings, extracted fe_core),
+the startup bench read 155.9 us for the cold start and 28.8 us for the repeated request. The
+cold start had not settled late. It ended in the front end's high-current state ("PMOS signal
+units at twice the overdrive started into a high-current state"), with 0.241 V across R_PTAT
+against 0.046 V, 2.50 uA into the iptat load, vgn at 2.62 V, vbp at 0.80 V, vcn at 2.78 V, vcp
+at 0.015 V and 2 nA of I_CTAT, and the last crossing of its 0.1 % band fell at the end of the
+run (signoff sim startup at that crossing, rerun by hand with the start-up and bias nodes saved).
+
+The waveforms show the order of events. The start-up source took vgn to 1.69 V by 6 us, above
+the 1.50 V where it settles, and the latch flipped between 6 and 7 us. vcp, which only a bias
+unit on vbp pulls down from its power-down level of 2.33 V, still stood at 1.93 V at 7 us, so
+the PMOS cascodes were nearly off and vgp had fallen only to 1.64 V. Released from V_REF, d2
+dropped to 0.73 V against 1.39 V, and fe_ota, whose tail had just come up with vbp, drove vgn
+to 2.25 V by 8 us. The longer signal units and the two bias units of vcm_sc on vbp made the
+PMOS side later than on the earlier circuit, where this crossing started in 31.2 us.
+
+Three attempts were run on copies of the crossing's deck before the fix.
+
+1. A slower start-up source (MS2 at 30 um in place of 15 um) alone reached the same state.
+2. Switches that held vcn at vdda and vcp at vss while the latch was armed started in 25.5 and
+   26.4 us at 2.97 V, but took 43.7 and 59.8 us at 3.63 V at the same crossing (signoff sim).
+   With vcn preset, the core ran at three times its current before the flip, fe_ota then
+   pulled vgn down to 1.3 V, and the loop sat nearly starved while vcp climbed back from 0.2 V
+   through PBC. Each re-arm reset vcp, at 16, 25 and 35 us.
+3. vcp pulled down by a mirror of five times the re-arm stack, with vcn still preset, barely
+   moved vcp before the flip (2.32 V at 4 us), and the start at 3.63 V took 73.1 us (the
+   crossing's deck rerun by hand).
+
+Fix (fe_startup): two series NMOS switches, MPV1 on xb and MPV2 on en, hold vcp at vss from
+enable until the latch flips, so the PMOS cascodes conduct as soon as N1 pulls vgp down. They
+are off in power-down and in running, and draw no standing current. vcn is left to fe_bias.
+
+With the fix, the startup bench (signoff sim, extracted fe_core, other cells schematic) gives
+these settling times for the cold start and the repeated request.
+
+| Corner | Supply | Cold start | Repeated request |
+|---|---|---|---|
+| slow_mos_fast_passives | 2.97 V | 28.3 us | 28.7 us |
+| slow_mos_fast_passives | 3.63 V | 24.7 us | 25.5 us |
+| tt | 3.3 V | 31.3 us | 31.5 us |
+| tt | 3.63 V | 29.8 us | 29.8 us |
+| slow_cold | 2.97 V | 38.6 us | 38.9 us |
+| slow_cold | 3.63 V | 35.3 us | 36.4 us |
+| fast_hot | 3.63 V | 24.7 us | 23.2 us |
+
+The ctat bench's power-up at tt and 2.97 V, which had ended in the high-current state ("CTAT
+bench powered up into the high-current state at tt and 2.97 V"), now ends in the running state
+with 62.2 deg of phase margin and 0.258 uA in the amplifier (signoff sim ctat at tt). The high
+state itself still exists, and nothing in the circuit detects or leaves it. The mirror loop
+reads 71.1, 74.3 and 64.8 deg at tt, slow_cold and fast_hot, and 64.4 deg at fast_hot with
+2.97 V (signoff sim loop). The recovery bench at tt reads 35.6 us after the vgn kick and 64.8 us
+after the vbp kick (signoff sim recovery), as before the fix.
