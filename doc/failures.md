@@ -692,11 +692,43 @@ these settling times for the cold start and the repeated request.
 | slow_cold | 2.97 V | 38.6 us | 38.9 us |
 | slow_cold | 3.63 V | 35.3 us | 36.4 us |
 | fast_hot | 3.63 V | 24.7 us | 23.2 us |
+| fast_hot_low | 2.97 V | 28.5 us | 23.9 us |
+| slow_cold_high | 3.63 V | 35.3 us | 36.4 us |
+| fast_mos_slow_passives | 3.63 V | 35.8 us | 31.9 us |
+| fast_mos_slow_passives_cold | 3.63 V | 34.8 us | 36.1 us |
 
 The ctat bench's power-up at tt and 2.97 V, which had ended in the high-current state ("CTAT
 bench powered up into the high-current state at tt and 2.97 V"), now ends in the running state
 with 62.2 deg of phase margin and 0.258 uA in the amplifier (signoff sim ctat at tt). The high
-state itself still exists, and nothing in the circuit detects or leaves it. The mirror loop
-reads 71.1, 74.3 and 64.8 deg at tt, slow_cold and fast_hot, and 64.4 deg at fast_hot with
-2.97 V (signoff sim loop). The recovery bench at tt reads 35.6 us after the vgn kick and 64.8 us
-after the vbp kick (signoff sim recovery), as before the fix.
+state itself still exists, and nothing in the circuit detects or leaves it. The CTAT source
+reads 62.1, 62.6 and 60.6 deg at tt, slow_cold and fast_hot, and 60.5 deg at fast_hot with
+2.97 V (signoff sim ctat). The mirror loop reads 71.1, 74.3 and 64.8 deg at tt, slow_cold and
+fast_hot, and 64.4 deg at fast_hot with 2.97 V (signoff sim loop), the same as before the fix
+where a figure exists. At tt with 2.97 V, a case that no row judges, it reads 57.9 deg against
+67.4 deg for the same deck without the two switches, with the same operating point printed.
+Both runs report a NaN from the npn13G2 temperature limiting function, which the 3.3 V run does
+not, so that pair of figures is not trusted yet. The recovery bench at tt reads 35.6 us after
+the vgn kick and 64.8 us after the vbp kick (signoff sim recovery), as before the fix.
+
+## Loop recovery after a vbp kick stays near 60 us with the cascode preset
+
+With the PMOS cascode preset of "Cold start at slow MOS with fast passives ended in the
+high-current state", the recovery bench (signoff sim, extracted fe_core) reads the following.
+
+| Corner | After the vgn kick | After the vbp kick |
+|---|---|---|
+| tt | 35.6 us | 64.8 us |
+| fast_hot | 28.6 us | 57.5 us |
+
+The vbp kick at tt was rerun by hand with one front end and the start-up and bias nodes saved,
+and it recovered in the same 64.8 us. The kick takes vbp to vdda, MK stops and the latch re-arms
+at 70.5 us. The start-up source lifts vgn to 1.70 V and the preset takes vcp to vss. About
+0.2 us after the kick ends, vbp is back at 2.3 V and the latch flips again. The PMOS side is
+then fully on (vgp at 0.73 V at 71.5 us, vcp near 0.1 V), so d2 rises to 1.82 V against a
+V_REF of 1.31 V, and fe_ota pulls vgn down to 1.11 V, below its settled 1.327 V. From 72.5 to
+about 100 us the loop sits at 8 to 30 % of its PTAT voltage with d2 within about 30 mV of the
+filtered V_REF, and it climbs back to its band only after that. vcp needs about 8 us to climb back through PBC, and V_REF itself sinks from
+1.27 to 1.11 V with the starved bias. Two re-arms, at 83.7 and 94.5 us, each lift vgn only
+briefly, because MK returns above the sink within a microsecond. A recovery within 50 us
+needs a flip after a re-arm that does not overshoot d2, or a detector that holds the start-up
+until the replica current is near its running value. Not mended yet.
