@@ -720,8 +720,11 @@ high-current state", the recovery bench (signoff sim, extracted fe_core) reads t
 | tt | 35.6 us | 64.8 us |
 | slow_cold | 38.8 us | 133.8 us |
 | fast_hot | 28.6 us | 57.5 us |
+| slow_mos_fast_passives | 33.3 us | 85.8 us |
 
-The same deck with only the vbp-kicked front end, rerun by hand with and without the two
+The last row is a crossing (signoff sim with crossings/husotherm_crossings.toml), where the
+bench had found no operating point before the preset and now finds one through ngspice's
+transient fallback. The same deck with only the vbp-kicked front end, rerun by hand with and without the two
 switches of the preset, gives 64.8 against 76.2 us at tt, 133.8 against 119.7 us at slow_cold,
 and 51.7 us without them at fast_hot. The preset therefore shortens the vbp-kick recovery at tt
 and lengthens it at slow_cold, and the row misses 50 us either way.
