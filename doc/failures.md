@@ -710,10 +710,10 @@ Both runs report a NaN from the npn13G2 temperature limiting function, which the
 not, so that pair of figures is not trusted yet. The recovery bench at tt reads 35.6 us after
 the vgn kick and 64.8 us after the vbp kick (signoff sim recovery), as before the fix.
 
-## Loop recovery after a vbp kick stays near 60 us with the cascode preset
+## Loop recovery after a vbp kick still misses 50 us with the cascode preset
 
-With the PMOS cascode preset of "Cold start at slow MOS with fast passives ended in the
-high-current state", the recovery bench (signoff sim, extracted fe_core) reads the following.
+With the PMOS cascode preset of "Cold start at slow MOS with fast passives ended in the high-
+current state", the recovery bench (signoff sim, extracted fe_core) reads the following.
 
 | Corner | After the vgn kick | After the vbp kick |
 |---|---|---|
@@ -724,20 +724,21 @@ high-current state", the recovery bench (signoff sim, extracted fe_core) reads t
 
 The last row is a crossing (signoff sim with crossings/husotherm_crossings.toml), where the
 bench had found no operating point before the preset and now finds one through ngspice's
-transient fallback. The same deck with only the vbp-kicked front end, rerun by hand with and without the two
-switches of the preset, gives 64.8 against 76.2 us at tt, 133.8 against 119.7 us at slow_cold,
-and 51.7 us without them at fast_hot. The preset therefore shortens the vbp-kick recovery at tt
-and lengthens it at slow_cold, and the row misses 50 us either way.
+transient fallback. The same deck with only the vbp-kicked front end, rerun by hand with and
+without the two switches of the preset, gives 64.8 against 76.2 us at tt, 133.8 against 119.7 us
+at slow_cold, and 51.7 us without them at fast_hot. The preset therefore shortens the vbp-kick
+recovery at tt and lengthens it at slow_cold, and the row misses 50 us either way.
 
 The vbp kick at tt was rerun by hand with one front end and the start-up and bias nodes saved,
 and it recovered in the same 64.8 us. The kick takes vbp to vdda, MK stops and the latch re-arms
-at 70.5 us. The start-up source lifts vgn to 1.70 V and the preset takes vcp to vss. About
-0.2 us after the kick ends, vbp is back at 2.3 V and the latch flips again. The PMOS side is
-then fully on (vgp at 0.73 V at 71.5 us, vcp near 0.1 V), so d2 rises to 1.82 V against a
-V_REF of 1.31 V, and fe_ota pulls vgn down to 1.11 V, below its settled 1.327 V. From 72.5 to
-about 100 us the loop sits at 8 to 30 % of its PTAT voltage with d2 within about 30 mV of the
-filtered V_REF, and it climbs back to its band only after that. vcp needs about 8 us to climb back through PBC, and V_REF itself sinks from
-1.27 to 1.11 V with the starved bias. Two re-arms, at 83.7 and 94.5 us, each lift vgn only
-briefly, because MK returns above the sink within a microsecond. A recovery within 50 us
-needs a flip after a re-arm that does not overshoot d2, or a detector that holds the start-up
-until the replica current is near its running value. Not mended yet.
+at 70.5 us. The start-up source lifts vgn to 1.70 V and the preset takes vcp to vss. About 0.2
+us after the kick ends, vbp is back at 2.3 V and the latch flips again. The PMOS side is then
+fully on (vgp at 0.73 V at 71.5 us, vcp near 0.1 V), so d2 rises to 1.82 V against a V_REF of
+1.31 V, and fe_ota pulls vgn down to 1.11 V, below its settled 1.327 V. From 72.5 to about 100
+us the loop sits at 8 to 30 % of its PTAT voltage with d2 within about 30 mV of the filtered
+V_REF, and it climbs back to its band only after that. vcp needs about 8 us to climb back
+through PBC, and V_REF itself sinks from 1.27 to 1.11 V with the starved bias. Two re-arms, at
+83.7 and 94.5 us, each lift vgn only briefly, because MK returns above the sink within a
+microsecond. A recovery within 50 us needs a flip after a re-arm that does not overshoot d2, or
+a detector that holds the start-up until the replica current is near its running value. Not
+mended yet.
