@@ -712,8 +712,8 @@ the vgn kick and 64.8 us after the vbp kick (signoff sim recovery), as before th
 
 ## Loop recovery after a vbp kick still misses 50 us with the cascode preset
 
-With the PMOS cascode preset of "Cold start at slow MOS with fast passives ended in the high-
-current state", the recovery bench (signoff sim, extracted fe_core) reads the following.
+With the PMOS cascode preset of "Cold start at slow MOS with fast passives ended in the
+high-current state", the recovery bench (signoff sim, extracted fe_core) reads the following.
 
 | Corner | After the vgn kick | After the vbp kick |
 |---|---|---|
