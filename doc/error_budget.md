@@ -10,7 +10,7 @@ scaled by the square root of the unit count. The mismatch lines add in RSS. The 
 Monte Carlo of 2000 fixed-seed draws with every source, through the modulator and the
 logic's conversion, as |mean| + 3 sigma.
 
-The conversion is the one in the logic (A = 649.562 C, a = 8.75).
+The conversion is the one in the logic (A = 649.781 C, a = 8.75).
 
 | Source | -20 C (C) | 110 C (C) |
 |---|---|---|
@@ -32,9 +32,9 @@ The conversion is the one in the logic (A = 649.562 C, a = 8.75).
 | Q_B | 0.000 | 0.000 |
 | fe_ota offset | 0.000 | 0.000 |
 | Per-device mismatch, RSS | 0.723 | 1.136 |
-| Global npn13G2 saturation current (8.7 %, 1 sigma) | 0.544 | 1.212 |
-| Quantization, nominal | 0.019 | 0.001 |
-| Systematic bow, nominal | +0.781 | +0.000 |
-| Total, Monte Carlo, abs(mean) + 3 sigma | 1.638 | 1.663 |
+| Global npn13G2 saturation current (8.7 %, 1 sigma) | 0.545 | 1.212 |
+| Quantization, nominal | 0.035 | 0.020 |
+| Systematic bow, nominal | +0.719 | +0.016 |
+| Total, Monte Carlo, abs(mean) + 3 sigma | 1.672 | 1.679 |
 
-The worst temperature of the total is 110 C with 1.663 C.
+The worst temperature of the total is 110 C with 1.679 C.

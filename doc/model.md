@@ -114,16 +114,16 @@ and 1/f noise. The bench counts the rppd instances with a non-zero contribution
 
 All from `make budget`, which runs `signoff sim signoff/husotherm.toml model --corner tt` (model,
 extracted fe_core, the other cells' schematics, in build/model/budget), with the logic's
-conversion of today (R_CTAT 70 units, a = 8.75, A = 649.56 C):
+conversion of today (R_CTAT 70 units, a = 8.75, A = 649.78 C):
 
 | Figure | Value |
 |---|---|
 | I_PTAT, I_CTAT at 27 C | 512.3 nA, 630.4 nA |
 | dVBE at 27 C | 55.04 mV, 2.34 % above (kT/q) ln 8 |
-| Charge error of a bit 0, a bit 1 | +0.007 %, -0.003 % |
-| Trimmed inaccuracy, abs(mean) + 3 sigma, worst at 110 C | 1.66 C |
-| at -20 C | 1.64 C |
-| Systematic bow after the trim, -20 C and 110 C | +0.78 C, 0.00 C |
+| Charge error of a bit 0, a bit 1 | +0.006 %, -0.006 % |
+| Trimmed inaccuracy, abs(mean) + 3 sigma, worst at 110 C | 1.68 C |
+| at -20 C | 1.67 C |
+| Systematic bow after the trim, -20 C and 110 C | +0.72 C, +0.02 C |
 | Mismatch alone, 3 sigma, -20 C and 110 C | 0.71 C, 1.12 C |
 | Resolution, estimate from .noise, worst (27 C) | 0.022 C rms (flicker 0.019, thermal 0.008, quantization 0.008) |
 
@@ -151,21 +151,23 @@ gives:
 
 | R_CTAT units | a | A (C) | Largest trimmed error (C) |
 |---|---|---|---|
-| 66 | 8.25 | 652.13 | 2.01 |
-| 68 | 8.5 | 650.63 | 1.82 |
-| 69 | 8.625 | 649.96 | 1.74 |
-| 70 (today) | 8.75 | 649.56 | 1.66 |
-| 71 | 8.875 | 649.82 | 1.68 |
-| 72 | 9.0 | 650.14 | 1.69 |
-| 74 | 9.25 | 650.96 | 1.72 |
+| 66 | 8.25 | 652.42 | 2.04 |
+| 68 | 8.5 | 650.94 | 1.85 |
+| 69 | 8.625 | 650.32 | 1.76 |
+| 70 (today) | 8.75 | 649.78 | 1.68 |
+| 71 | 8.875 | 650.04 | 1.69 |
+| 72 | 9.0 | 650.36 | 1.70 |
+| 74 | 9.25 | 651.15 | 1.73 |
 
 The 70 units that fe_core and its layout draw stay the best count. The search favours a bow at
-the cold end, where the mismatch is smaller: the nominal error after the trim is +0.78 C at
--20 C and 0.00 C at 110 C.
+the cold end, where the mismatch is smaller: the nominal error after the trim is +0.72 C at
+-20 C and +0.02 C at 110 C.
 
 `make model-conversion` writes rtl/husotherm_conversion.svh from the model results of
 `make budget` for the circuit's own R_CTAT count (`--search` also picks the count). The header
-of today was written so (A = 649.5647 C, B = 264.2460 C).
+of today was written so (A = 649.7822 C, B = 264.3460 C). The charge errors of a bit, which come
+from a short transient, moved by a few parts in 1e5 when the start-up's cascode preset was added, and the fitted A
+moved by 0.22 C with them.
 
 ## Agreement
 
@@ -192,7 +194,8 @@ failure log).
 
 The model bench runs at every corner. The figures below come from
 `signoff sim signoff/husotherm.toml model --corner CORNER` on the present circuit (model,
-extracted fe_core, the other cells' schematics) with the conversion of today (A = 649.56 C):
+extracted fe_core, the other cells' schematics) on the circuit before the start-up's cascode
+preset, with the conversion fitted from it (A = 649.56 C):
 `make budget` for tt (build/model/budget) and runs in build/runs/model_slow_cold and
 build/runs/model_fast_hot. At slow_cold and fast_hot the global saturation-current spread is not
 drawn again (see "Monte Carlo").
