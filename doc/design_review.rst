@@ -175,7 +175,9 @@ that it led to.
      - The model builds the budget source by source. The signal units are W 0.8 um, L 22.5 um
        (two per group), at 1.6 times the old overdrive, which cuts gm/Id to 0.64 times. Twice
        the overdrive was tried and started into a high-current state (doc/failures.md). a is
-       refitted in the model to 8.75 (R_CTAT 70 units), and A and B come from the model.
+       refitted in the model to 8.75 (R_CTAT 70 units), and A and B come from the model. The
+       trimmed row reads 1.68, 2.005 and 1.74 C at tt, slow_cold and fast_hot (CI run of
+       93ce955), and stays pending at slow_cold.
      - Bench model at every corner (trimmed_inaccuracy, its budget in doc/error_budget.md);
        bench mismatch at every corner (mismatch_trimmed_hot, mismatch_trimmed_cold and the
        corner rows of the project's own).
@@ -185,7 +187,8 @@ that it led to.
        sink is about 3 % of MK.
      - moderate
      - The row holds 50 us again and stands on the pending list with its best figure.
-       make crossings runs the recovery bench at every crossing.
+       make crossings runs the recovery bench at every crossing (64.9 to 105.3 us where it
+       gives a figure, doc/crossings.md).
      - Bench recovery at every corner (loop_recovery); make crossings.
    * - R20
      - The drawn core's schematic still carried estimated wire loads, which only the LVS step
@@ -244,8 +247,9 @@ that it led to.
        of the I_PTAT ratio (0.83 C) was unexplained, and Q_C was under-booked.
      - serious
      - The model steps every matched group of the signal path one sigma at a time. Its
-       mismatch-only figure at tt (1.39 C at 110 C, 0.87 C at -20 C) lies within the 95 %
-       confidence of the 20 samples, and the unexplained part is the npn13G2 units of Q1, Q8
-       and Q_C, which the earlier split did not count (doc/model.md).
+       mismatch-only figure at tt lies within the 95 % confidence of the 20 samples (1.12 C
+       against 1.33 C at 110 C and 0.71 C against 0.70 C at -20 C in the CI run of 93ce955),
+       and the unexplained part is the npn13G2 units of Q1, Q8 and Q_C, which the earlier
+       split did not count (doc/model.md).
      - Bench model (mismatch_hot_3sigma_c, mismatch_cold_3sigma_c and the budget table),
        compared with bench mismatch.

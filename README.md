@@ -33,44 +33,50 @@ mu = I_PTAT / (I_PTAT + I_CTAT) into T = A mu - B + trim.
 ## Results
 
 Every figure below was simulated by `signoff run signoff/husotherm.toml` in a clean clone of
-commit 2842121 with an empty HOME (`bash .ci/run` on this 8-core machine), except where a row
-names another run. fe_core is its extracted layout in every bench (signoff's extraction of
-layout/fe_core.tcl); every other cell is its xschem schematic. The drawn fe_core is also judged
-on its own in signoff/fe_core.toml (see below). The logic figures come from Icarus and the stock
-flow in the same run. The model's rows come from other runs, named below the table.
+commit 93ce955 with an empty HOME (`bash .ci/run` on this 8-core machine, 40 minutes in all).
+fe_core is its extracted layout in every bench (signoff's extraction of layout/fe_core.tcl);
+every other cell is its xschem schematic, which is why signoff calls each row "met on the
+schematic". The model's rows are model figures from block runs of the same netlists. The
+drawn fe_core is also judged on its own in signoff/fe_core.toml (see below). The logic figures
+come from Icarus and the stock flow in the same run.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Active vdda current, whole report (report) | 10 uA max | 9.34 uA | | | met (tt only, as the specification states it) |
-| Untrimmed decoded error, early result (early) | +-5 C | +0.30 C | -0.30 C | +2.08 C | met |
-| Power-down vdda current, clock running (powerdown) | 100 nA max | 1.73 nA | 1.42 nA | 6.43 nA | met (the specification's row is fast_hot) |
-| Start-up to 0.1 %, cold / repeated request (startup) | 50 us max | 33.9 / 30.0 us | 41.7 / 35.3 us | 24.1 / 26.2 us | met |
-| Mirror-loop phase margin (loop) | 50 deg min | 61.5 deg | 62.3 deg | 59.3 deg | met |
-| First integrator phase margin, worse bit (ota1) | 50 deg min | 87.9 deg | 85.1 deg | 90.9 deg | met |
-| CTAT source phase margin, drain on sum or dump (ctat) | 50 deg min | 62.3 deg | 62.7 deg | 60.7 deg | met |
-| Charge of a bit against I x T, PTAT / CTAT (charge), worst | +-0.1 % | +0.032 / -0.027 % | +0.055 / -0.033 % | -0.048 / +0.075 % | met |
-| Loop recovery after a 1 us kick on vgn or vbp (recovery), worse kick | 100 us max | 75.6 us | 97.3 us | 61.5 us | met |
-| Trimmed front-end error at 110 C, 3 sigma of 20 samples (mismatch) | +-2 C | +1.85 C | -1.87 C | +2.44 C | met at tt (the specification's row); missed at fast_hot, pending |
-| Trimmed front-end error at -20 C, 3 sigma of 20 samples (mismatch) | +-2 C | +1.67 C | +2.11 C | +1.40 C | met at tt (the specification's row); missed at slow_cold, pending |
-| Trimmed inaccuracy after a 27 C trim, abs(mean) + 3 sigma (model) | 2 C max | 1.69 C | 2.59 C | 2.23 C | met at tt, missed at slow_cold and fast_hot, pending |
+| Active vdda current, whole report (report) | 10 uA max | 9.56 uA | | | met (tt only, as the specification states it) |
+| Untrimmed decoded error, early result (early) | +-5 C | +0.55 C | -0.08 C | +1.67 C | met |
+| Untrimmed decoded error, whole report (report) | +-5 C | +0.38 C | | | met |
+| Power-down vdda current, clock running (powerdown) | 100 nA max | 1.77 nA | 1.45 nA | 6.69 nA | met (the specification's row is fast_hot) |
+| Start-up to 0.1 %, cold / repeated request (startup) | 50 us max | 31.3 / 31.5 us | 38.6 / 38.9 us | 24.7 / 23.2 us | met |
+| Mirror-loop phase margin (loop) | 50 deg min | 71.1 deg | 74.3 deg | 64.8 deg | met |
+| First integrator phase margin, worse bit (ota1) | 50 deg min | 85.7 deg | 82.2 deg | 88.6 deg | met |
+| Second integrator phase margin (ota2) | 50 deg min | 91.4 deg | 93.4 deg | 89.0 deg | met |
+| Dump-node follower phase margin, worse case (dumper) | 50 deg min | 78.6 deg | 79.5 deg | 77.3 deg | met |
+| CTAT source phase margin, drain on sum or dump (ctat) | 50 deg min | 62.1 deg | 62.6 deg | 60.6 deg | met |
+| Charge of a bit against I x T, PTAT / CTAT (charge), worst | +-0.1 % | +0.016 / -0.013 % | +0.034 / -0.018 % | -0.030 / +0.046 % | met |
+| Loop recovery after a 1 us kick on vgn / vbp (recovery) | 50 us max | 35.6 / 64.8 us | 38.8 / 133.8 us | 28.6 / 57.5 us | missed after the vbp kick, pending |
+| Largest vcm dip over the conversion (early) | 10 mV max | 2.15 mV | 1.56 mV | 2.53 mV | met |
+| v1 headroom to OTA1's output stage (early) | 0.15 V min | 0.726 V | 0.935 V | 0.221 V | met |
+| v2 headroom to OTA2's output stage (early) | 0.15 V min | 0.760 V | 1.025 V | 0.002 V | missed at fast_hot, pending |
+| Trimmed front-end error at 110 C, mean -+ 3 sigma of 20 samples (mismatch) | +-2 C | -1.55 / +1.12 C | -2.45 / +0.16 C | -0.98 / +1.70 C | met at tt (the specification's row); missed at slow_cold, pending |
+| Trimmed front-end error at -20 C, mean -+ 3 sigma of 20 samples (mismatch) | +-2 C | +0.12 / +1.53 C | +0.54 / +1.96 C | -0.14 / +1.26 C | met |
+| Trimmed inaccuracy after a 27 C trim, abs(mean) + 3 sigma (model) | 2 C max | 1.68 C | 2.00 C (2.005) | 1.74 C | met at tt and fast_hot, missed by 0.005 C at slow_cold, pending |
+| Stretch: the same, 1 C (model) | 1 C max | 1.68 C | 2.00 C | 1.74 C | missed (a stretch row) |
 | Resolution, 512-cycle conversion, estimate from .noise (model) | 0.05 C max | 0.022 C | 0.023 C | 0.022 C | met |
-| Model minus transistors at 27 C, whole report (agreement) | +-0.3 C | -0.53 C | | | missed, pending |
+| Model minus transistors at 27 C, whole report (agreement) | +-0.3 C | -0.36 C | | | missed, pending |
 
-The model's rows come from `signoff sim signoff/husotherm.toml model --corner CORNER` at each
-corner and `signoff sim signoff/husotherm.toml agreement --corner tt` on the commits of the model (the agreement on 19f12fe, the model bench on the final one)
-(model, extracted fe_core), not from the CI run; doc/model.md describes the model and
-doc/error_budget.md gives its budget source by source. The same CI run met the crossing cases
-kept as rows: start-up in 40.5 us at slow_cold with vdda
-3.63 V, and loop and CTAT phase margins of 58.9 and 60.7 deg at fast_hot with vdda 2.97 V.
-The early result decoded 1747, -1299 and 7173 codes (1/64 C) at tt, slow_cold and fast_hot, in
-1,190, 1,155 and 1,145 s of CPU (ngspice's rusage), against 15 minutes planned. The report
-decoded 1747 at tt (final) in 2,015 s of CPU, against 25 minutes planned, and the whole CI run
-took 34 minutes. The rows not listed here are in signoff's report of that run
-(build/signoff/husotherm/report.json). Every row that is missed or not built stands in
-signoff/pending with its best figure, and doc/failures.md gives the cause of every miss.
-doc/crossings.md lists the runs of each block's shortest bench at the crossings of the
-specification's ranges (`make crossings`, extracted fe_core, run on the circuit of commit
-2842121), all met.
+The same CI run met the crossing cases kept as rows: start-up in 35.3 and 36.4 us at slow_cold
+with vdda 3.63 V, and loop and CTAT phase margins of 64.4 and 60.5 deg at fast_hot with vdda
+2.97 V. The early result decoded 1763, -1285 and 7147 codes (1/64 C) at tt, slow_cold and
+fast_hot, in 1,302, 1,286 and 1,293 s of CPU (ngspice's own count), against 15 minutes planned.
+The report decoded 1752 at tt (final) in 2,217 s of CPU, against 25 minutes planned. The rows not
+listed here are in signoff's report of that run (build/signoff/husotherm/report.json). Every
+row that is missed or not built stands in signoff/pending with its best figure, and
+doc/failures.md gives the cause of every miss. doc/model.md describes the model and its
+figures at every corner, and doc/error_budget.md gives its budget source by source at tt
+(`make budget`). doc/crossings.md lists the runs of each block's shortest bench at the
+crossings of the specification's ranges (`make crossings`, extracted fe_core, on the circuit
+of 93ce955): every start-up is met there, and the recovery after the vbp kick misses 50 us at
+four of the five.
 
 ## Set-up and use
 
@@ -139,15 +145,12 @@ mirror-loop phase margin with this extraction in benches/loop_drawn.sp, which sh
 benches/loop.inc with the sensor's bench. signoff/husotherm.toml gives fe_core its layout
 too, so every bench of the sensor simulates the extracted core in place of the schematic.
 
-In the CI run of 2842121, `signoff run signoff/fe_core.toml` ended SIGNOFF PASS: no DRC
-violation, LVS matched 142 devices and 10 ports, 1,966 fF of extracted wiring capacitance, and
-mirror-loop phase margins of 61.5, 62.3 and 59.3 deg at tt, slow_cold and fast_hot with the
-extracted core, the same figures as the sensor's loop bench, which now simulates the same
-extraction. The wiring is far above the schematic's estimates: 335 fF on vgn, 149 fF on vgp and
-72 fF on d2, against 10, 10 and 5 fF. Magic's extraction rules in the kit give every gate area
-its poly-to-substrate capacitance, which is most of vgn's (316 fF to vss under N1 and N2). The
-per-net figures come from the extraction that the layout work ran before N1, N2 and the PMOS
-signal units became unit devices in the schematic; the layout itself did not change.
+In the CI run of 93ce955, `signoff run signoff/fe_core.toml` ended SIGNOFF PASS: no DRC
+violation, LVS matched 144 devices and 10 ports, 2,381 fF and 82 resistors of extracted wiring,
+and mirror-loop phase margins of 71.1, 74.3 and 64.8 deg at tt, slow_cold and fast_hot with the
+extracted core, the same figures as the sensor's loop bench, which simulates the same
+extraction. Magic's extraction rules in the kit give every gate area its poly-to-substrate
+capacitance, so most of the wiring capacitance on vgn lies under N1 and N2.
 
 ## Layout of the sources
 

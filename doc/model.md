@@ -133,13 +133,15 @@ before them (the same bench on that circuit), and Q_C, Q1 and N1/N2 now come clo
 
 ### Model against the mismatch bench
 
-The mismatch bench draws 20 samples of the same per-device mismatch. Its last CI run gave 1.39 C
-at 110 C and 0.95 C at -20 C (3 sigma). The 95 % chi-square interval of a 20-sample sigma is
-0.76 to 1.46 times the sample figure, 1.06 to 2.03 C at 110 C and 0.72 to 1.39 C at -20 C. The
-model's 1.39 C and 0.87 C lie inside both, so no source that the samples draw is missing. The
-part of the bench's figure that the third design review could not place comes from the
-npn13G2 units of the PTAT pair and of Q_C (Q1 0.41 C, Q8 0.15 C and Q_C 0.50 C at 110 C), which
-that review's split did not count.
+The mismatch bench draws 20 samples of the same per-device mismatch. In the CI run of 93ce955
+(extracted fe_core) its 3 sigma at tt was 1.33 C at 110 C and 0.70 C at -20 C, about means of
+-0.21 C and +0.82 C. The 95 % chi-square interval of a 20-sample sigma is 0.76 to 1.46 times the
+sample figure, 1.01 to 1.95 C at 110 C and 0.53 to 1.03 C at -20 C. The model's 1.12 C and
+0.71 C lie inside both, so no source that the samples draw is missing. On the circuit before the
+longer signal units the bench gave 1.39 C and 0.95 C and the model 1.39 C and 0.87 C. The part of
+the bench's figure that the third design review could not place comes from the npn13G2 units of
+the PTAT pair and of Q_C (Q1 0.49 C, Q8 0.17 C and Q_C 0.49 C at 110 C in the budget of today),
+which that review's split did not count.
 
 ## Refit of a, A and B
 
@@ -177,45 +179,40 @@ d_cosim), and prints delta_c, the model's decoded temperature of the whole repor
 transistors', both at trim 0. `--report-log FILE` decodes an existing report log instead, for
 development.
 
-Its run at tt (`signoff sim signoff/husotherm.toml agreement --corner tt`, extracted fe_core,
-in build/model/agreement) gave:
+In the CI run of 93ce955 (extracted fe_core) it gave:
 
 | Figure | Model | Transistors |
 |---|---|---|
-| Weighted sum of the report (of 65536) | 28919 | 28972 |
-| Decoded temperature at 27 C | 26.766 C | 27.297 C |
-| delta_c | -0.53 C | |
+| Code of the whole report (1/64 C, trim 0) | 1729 | 1752 |
+| Decoded temperature at 27 C | 27.016 C | 27.375 C |
+| delta_c | -0.36 C | |
 
-The report took 2,103 s of CPU. The transistors' mu is 8.1e-4 above the model's, which neither
-the loaded front end nor the charge bench shows, so the row is missed and stays pending (see the
-failure log).
+The report took 2,204 s of CPU. The transistors' bitstream mean is about 5.4e-4 above the
+model's, down from 8.1e-4 on the circuit before vcm was split (-0.53 C there). Neither the loaded
+front end nor the charge bench shows it, and the comparator's bit edges move it the other way, so
+the row is missed and stays pending (see the failure log).
 
 ## Corners
 
-The model bench runs at every corner. The figures below come from
-`signoff sim signoff/husotherm.toml model --corner CORNER` on the present circuit (model,
-extracted fe_core, the other cells' schematics) on the circuit before the start-up's cascode
-preset, with the conversion fitted from it (A = 649.56 C):
-`make budget` for tt (build/model/budget) and runs in build/runs/model_slow_cold and
-build/runs/model_fast_hot. At slow_cold and fast_hot the global saturation-current spread is not
-drawn again (see "Monte Carlo").
+The model bench runs at every corner. The figures below come from the CI run of 93ce955
+(`signoff run signoff/husotherm.toml`, model, extracted fe_core, the other cells'
+schematics), with the conversion of today (A = 649.78 C). At slow_cold and fast_hot the global
+saturation-current spread is not drawn again (see "Monte Carlo").
 
 | Figure | slow_cold | tt | fast_hot |
 |---|---|---|---|
 | I_PTAT, I_CTAT at 27 C | 466.0 nA, 578.6 nA | 512.3 nA, 630.4 nA | 568.9 nA, 696.1 nA |
-| Charge error of a bit 0, a bit 1 | +0.027 %, -0.015 % | +0.007 %, -0.003 % | -0.025 %, +0.036 % |
-| Untrimmed reading at 27 C, nominal | -1.41 C | -0.02 C | +0.77 C |
-| Trimmed inaccuracy, worst (at 110 C) | 2.03 C | 1.66 C | 1.72 C |
-| at -20 C | 1.90 C | 1.64 C | 1.21 C |
-| with the global spread drawn again, worst | 2.57 C | | 2.26 C |
-| Bow after the trim, -20 C and 110 C | +1.19 C, -0.92 C | +0.78 C, 0.00 C | +0.52 C, +0.59 C |
-| Mismatch alone, 3 sigma, -20 C and 110 C | 0.71 C, 1.10 C | 0.71 C, 1.12 C | 0.70 C, 1.13 C |
+| Untrimmed reading at 27 C, nominal | -1.39 C | +0.02 C | +0.78 C |
+| Trimmed inaccuracy, worst (at 110 C) | 2.005 C | 1.679 C | 1.741 C |
+| at -20 C | 1.89 C | 1.67 C | 1.20 C |
+| with the global spread drawn again, worst | 2.58 C | | 2.27 C |
+| Bow after the trim, -20 C and 110 C | +1.16 C, -0.92 C | +0.72 C, +0.02 C | +0.47 C, +0.63 C |
+| Mismatch alone, 3 sigma, -20 C and 110 C | 0.72 C, 1.10 C | 0.71 C, 1.12 C | 0.70 C, 1.13 C |
 | Resolution, estimate from .noise, worst (at 27 C) | 0.023 C rms | 0.022 C rms | 0.022 C rms |
 
-Each run took 4 to 6 minutes of wall time with other simulations sharing the machine. At tt and
-fast_hot the start run takes the power-up transient, 1.5 to 2 minutes of each run. The hot end
-of the noise estimate is 84 C at slow_cold, where Newton alone fails at 92.7 C, 93.4 C at tt
-and 110 C at fast_hot. The trimmed inaccuracy misses the specification's 2 C at slow_cold by
-0.03 C. The mismatch alone is nearly the same at every corner, so the difference is the bow
-after the trim, which the process corner tilts. A one-point trim removes an offset, not a
-tilt, so the corner's bow stays in the trimmed figure whatever A is chosen at tt.
+At tt and fast_hot the start run takes the power-up transient, 1.5 to 2 minutes of each run.
+The hot end of the noise estimate is 84 C at slow_cold, where Newton alone fails at 92.7 C,
+93.4 C at tt and 110 C at fast_hot. The trimmed inaccuracy misses the specification's 2 C at
+slow_cold by 0.005 C. The mismatch alone is nearly the same at every corner, so the difference
+is the bow after the trim, which the process corner tilts. A one-point trim removes an offset,
+not a tilt, so the corner's bow stays in the trimmed figure whatever A is chosen at tt.
