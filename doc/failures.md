@@ -695,15 +695,18 @@ every corner, but those corners load hbt_wcs and hbt_bcs, whose vbic_is of 0.74 
 already the 3-sigma end of that spread, so the draws reached a saturation current beyond the
 kit's own corner. Fix: the global spread is drawn only where the corner loads the typical HBT
 library, and the bench prints the figure with it drawn once more beside the row's figure. With
-today's conversion (A = 649.56 C) the bench gives 1.72 C at fast_hot (2.26 C with the spread
+the conversion fitted before the start-up's cascode preset (A = 649.56 C) the bench gives 1.72 C at fast_hot (2.26 C with the spread
 drawn again, build/runs/model_fast_hot) and 2.03 C at slow_cold (2.57 C, build/runs/model_slow_cold).
 
-slow_cold still misses by 0.03 C. Its bow after the 27 C trim is +1.19 C at -20 C and -0.92 C at
+With the conversion refitted after the start-up's cascode preset (A = 649.78 C), the CI run of
+93ce955 gives 1.679, 2.005 and 1.741 C at tt, slow_cold and fast_hot.
+
+slow_cold still misses, by 0.005 C. Its bow after the 27 C trim is +1.19 C at -20 C and -0.92 C at
 110 C. Most of it is the corner's low saturation current: VBE is higher by about
 (kT/q) ln(1/0.74), an error with the shape of a PTAT voltage, which a one-point offset trim
 removes at 27 C only, and which leaves about 1.2 C at 110 C at the 3-sigma end (the budget's
 global line at tt). The per-device mismatch adds 0.71 C and 1.10 C (3 sigma). Open: a figure
-under 2 C needs the mismatch at 110 C to fall by about 3 %, for example twice the npn13G2 units
+clearly under 2 C needs the mismatch at 110 C to fall by a few percent, for example twice the npn13G2 units
 of Q_C or twice the area of N1 and N2 (0.49 and 0.47 C of the 1.14 C at 110 C in the budget at
 tt), which changes the drawn core.
 
@@ -721,8 +724,9 @@ currents the steering delivers 0.7 fC more of I_CTAT's sign into the summing nod
 of edges than bits of exactly one period would, as if each run of bit 1 were 0.64 ns longer.
 With 0.35 runs of bit 1 a cycle (the model's modulator at mu 0.448) that lowers the transistors'
 mu by about 2.2e-4 against the model, the opposite sign of the difference, so the cause lies
-elsewhere and is larger than 5.4e-4. Open: the model has no block run that shows it, and the
-row stays pending.
+elsewhere and is larger than 5.4e-4. The agreement bench itself, in the CI run of 93ce955 with
+the start-up's cascode preset, gives -0.36 C (model 1729 codes, transistors 1752). Open: the
+model has no block run that shows the difference, and the row stays pending.
 
 ## Cold start at slow MOS with fast passives ended in the high-current state
 
