@@ -126,13 +126,6 @@ def run_deck(setup, name, text, outputs=()):
     return log_text
 
 
-def run_all(setup, jobs):
-    """Run (name, text, outputs) decks, two at a time."""
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = [pool.submit(run_deck, setup, *job) for job in jobs]
-        return [future.result() for future in futures]
-
-
 LOADED_FRONT_END = """
 .include {root}/spice/frontend.spice
 .include {root}/benches/frontend_loads.inc
@@ -296,7 +289,7 @@ def segment_deck(setup, perturbation, start, end, nodes, refinement):
     ])
 
 
-def read_segment(path, names, temperatures, steps, check=True):
+def read_segment(path, names, temperatures, steps):
     """Columns at each temperature of a segment. wrdata writes a scale column before every vector,
     and the temperature is the inner sweep, so the rows run through the temperatures at each step."""
     data = numpy.atleast_2d(numpy.loadtxt(path))
@@ -305,7 +298,7 @@ def read_segment(path, names, temperatures, steps, check=True):
     if data.shape[0] != steps * len(temperatures):
         raise SimulationError(f"{path}: {data.shape[0]} rows, expected {steps * len(temperatures)}")
     data = data.reshape(steps, len(temperatures), data.shape[1])
-    if check and numpy.any(numpy.abs(data[:, :, 0] - numpy.asarray(temperatures)[None, :]) > 1e-6):
+    if numpy.any(numpy.abs(data[:, :, 0] - numpy.asarray(temperatures)[None, :]) > 1e-6):
         raise SimulationError(f"{path}: the temperatures do not repeat at every step")
     return {round(float(temperature), 6): {name: data[:, index, 2 * column + 1] for column, name in enumerate(names)}
             for index, temperature in enumerate(temperatures)}
