@@ -87,8 +87,11 @@ that it led to.
      - A diode-fed dump node sits 16 to 20 mV below vbe, so R_CTAT's body is recharged at
        every 0-to-1 transition, about -0.6 C of error outside the model.
      - moderate
-     - An active unity-gain dumper holds the dump node at vbe.
-     - Bench dumper at every corner (dumper_phase_margin); benches early and report.
+     - An active unity-gain dumper holds the dump node at vbe. The charge that a pair of
+       transitions still adds at the summing node (0.20 % of (I_PTAT + I_CTAT) T at tt) is in
+       the model, from a block transient of the running modulator.
+     - Bench dumper at every corner (dumper_phase_margin); benches early and report; the model
+       bench's transition run (benches/transition.sp) at every corner; bench agreement.
    * - R10
      - V_REF carries the replica current of N3, whose gate is vgn, so V_REF follows vgn into
        the OTA's + input. This positive path nearly cancels the Miller feedback, and the

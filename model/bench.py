@@ -1,6 +1,7 @@
 """Model bench"""
 
 import argparse
+import dataclasses
 import json
 import sys
 
@@ -32,8 +33,11 @@ def build(setup):
     sweeps = blocks.front_end_sweeps(setup, perturbation)
     temperatures, devices, up, down = mismatch.sensitivities(perturbation, sweeps)
 
-    # Charge per bit at the corner's own temperature
+    # Charge per bit and per pair of transitions at the corner's own temperature
     charge = blocks.charge_per_bit(setup)
+    transition = blocks.transition_charge(setup)
+    print(f"model: a pair of bit transitions adds {100 * transition.pair_charge:.4f} % of (I_PTAT + I_CTAT) T "
+          f"at the summing node ({transition.pairs} pairs)", flush=True)
 
     # Noise at both ends and at 27 C
     spectra = blocks.front_end_noise(setup, blocks.noise_candidates(setup, sweeps))
@@ -57,6 +61,7 @@ def build(setup):
     density = kit.capacitor_density(*setup.library("cornerCAP.lib"))
     coefficients = sensor.modulator_coefficients(setup.cells, (setup.root / "spice" / "modulator.spice").read_text(),
                                                  density)
+    coefficients = dataclasses.replace(coefficients, pair_charge=transition.pair_charge)
     return sensor.Model(setup.corner, front_end, temperatures, devices, up, down, coefficients, noise_parts,
                         {key: value for key, value in vars(statistics).items()})
 
@@ -73,6 +78,7 @@ def figures(model, conversion, refit=False):
     out["delta_vbe_excess_pct"] = 100 * float(front.delta_vbe_excess(mismatch.ROOM_C))
     out["ptat_charge_error_pct"] = 100 * front.ptat_charge_error
     out["ctat_charge_error_pct"] = 100 * front.ctat_charge_error
+    out["pair_charge_pct"] = 100 * model.coefficients.pair_charge
     out["noise_transfer_ratio"] = model.coefficients.noise_transfer_ratio
     out["ctat_units"] = front.ctat_units
     out["conversion_gain_c"] = gain

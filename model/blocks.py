@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy
 
+from model import transitions
 from model.netlist import read_subcircuits
 from model.perturb import SWEEP_NODE
 
@@ -23,6 +24,8 @@ NOISE_TRIES = 3
 RUNNING_CURRENT_A = 0.2e-6
 D2_OFFSET_LIMIT_V = 0.01
 RESISTOR_SAMPLES = 2000
+# Bits of the transition deck that are measured, after the modulator's start and before its end
+TRANSITION_BITS = (20, 103)
 # At most two ngspice processes at once; MODEL_WORKERS=1 runs one at a time
 WORKERS = int(os.environ.get("MODEL_WORKERS", "2"))
 CHARGE_FIGURE = re.compile(r"^(ptat|ctat)_charge_error_pct = (\S+)\s*$", re.MULTILINE)
@@ -528,3 +531,21 @@ def charge_per_bit(setup):
     if not found["ptat"] or not found["ctat"]:
         raise SimulationError("the charge deck printed no charge errors")
     return {name: float(numpy.mean(values)) / 100 for name, values in found.items()}
+
+
+def transition_charge(setup):
+    """Charge of a pair of bit transitions in the running modulator at the corner's own temperature."""
+    deck = (setup.root / "benches" / "transition.sp").read_text().replace("$ROOT", str(setup.root))
+    title, rest = deck.split("\n", 1)
+    text = f"{title}\n{setup.header_text}\n.include {setup.netlist}\n{rest}"
+    run_deck(setup, "transition", text, outputs=("transition.raw",))
+    vectors = read_ascii_raw(setup.folder / "model" / "transition.raw")
+    try:
+        found = transitions.measure(vectors["time"], vectors["i(vmeter_sum)"], vectors["i(vmeter_ptat)"],
+                                    vectors["i(vmeter_ctat)"], vectors["v(bs)"], float(numpy.mean(vectors["v(vdda)"])) / 2,
+                                    *TRANSITION_BITS)
+    except KeyError as missing:
+        raise SimulationError(f"the transition deck wrote no {missing}") from None
+    except transitions.TransitionError as problem:
+        raise SimulationError(f"transition: {problem}") from None
+    return found

@@ -1,6 +1,7 @@
 """Error budget table"""
 
 import argparse
+import dataclasses
 import sys
 from pathlib import Path
 
@@ -49,6 +50,10 @@ def table(model, conversion, run):
     quantization = quantization_contribution(model, conversion)
     nominal = model.readings(model.nominal_mu()[None, :], conversion)
     bow = mismatch.trimmed(nominal, model.temperatures)[0]
+    uncharged = dataclasses.replace(model, coefficients=dataclasses.replace(model.coefficients, pair_charge=0.0))
+    bow_uncharged = mismatch.trimmed(uncharged.readings(uncharged.nominal_mu()[None, :], conversion),
+                                     model.temperatures)[0]
+    transition = bow - bow_uncharged
     errors = sensor.trimmed_errors(model, conversion)
     envelope = mismatch.three_sigma_envelope(errors)
 
@@ -77,6 +82,8 @@ def table(model, conversion, run):
         f"| Global npn13G2 saturation current (8.7 %, 1 sigma) | {global_spread[cold]:.3f} | {global_spread[hot]:.3f} |",
         f"| Quantization, nominal | {quantization[cold]:.3f} | {quantization[hot]:.3f} |",
         f"| Systematic bow, nominal | {bow[cold]:+.3f} | {bow[hot]:+.3f} |",
+        f"| Of the bow, transition charge ({100 * model.coefficients.pair_charge:.3f} % a pair) | "
+        f"{transition[cold]:+.3f} | {transition[hot]:+.3f} |",
         f"| Total, Monte Carlo, abs(mean) + 3 sigma | {envelope[cold]:.3f} | {envelope[hot]:.3f} |",
         "",
         f"The worst temperature of the total is {model.temperatures[int(envelope.argmax())]:g} C with "

@@ -1,6 +1,7 @@
 """Second-order modulator"""
 
 from dataclasses import dataclass
+from functools import lru_cache
 
 import numpy
 
@@ -12,10 +13,12 @@ CLOCK_PERIOD = 1e-6
 @dataclass
 class Coefficients:
     """first_capacitance: C1 of the active-RC integrator; second_gain: C_S / C_I2 of sc_int2;
-    feedforward: k in the comparator's v2 + k (v1 - vcm)."""
+    feedforward: k in the comparator's v2 + k (v1 - vcm); pair_charge: charge that a pair of bit
+    transitions adds at the summing node, as a fraction of (I_PTAT + I_CTAT) T, positive into it."""
     first_capacitance: float
     second_gain: float
     feedforward: float
+    pair_charge: float = 0.0
 
     @property
     def noise_transfer_ratio(self):
@@ -45,6 +48,39 @@ def simulate(mu, coefficients, full_scale_current=1.2e-6, count=decimator.REPORT
         first = first + numpy.where(bit, step_ctat, -step_ptat)
         swing = numpy.maximum(swing, numpy.abs(numpy.column_stack([first, second])))
     return bits, swing
+
+
+DENSITY_STEP = 5e-4
+DENSITY_SPAN = 0.002
+DENSITY_BITS = 4096
+
+
+@lru_cache(maxsize=8)
+def density_curve(second_gain, feedforward):
+    """Rising bit edges per cycle against mu, averaged over mu +- DENSITY_SPAN, since the bare
+    curve is jagged at every rational mu and noise dithers it in the circuit."""
+    grid = numpy.arange(DENSITY_STEP, 1, DENSITY_STEP)
+    bits, _ = simulate(grid, Coefficients(1.0, second_gain, feedforward), count=DENSITY_BITS)
+    settled = bits[:, decimator.SETTLING_BITS:].astype(bool)
+    rising = numpy.mean(settled[:, 1:] & ~settled[:, :-1], axis=1)
+    width = int(round(DENSITY_SPAN / DENSITY_STEP))
+    kernel = numpy.ones(2 * width + 1) / (2 * width + 1)
+    padded = numpy.pad(rising, width, mode="edge")
+    return grid, numpy.convolve(padded, kernel, mode="valid")
+
+
+def rising_density(mu, coefficients):
+    grid, density = density_curve(coefficients.second_gain, coefficients.feedforward)
+    return numpy.interp(mu, grid, density)
+
+
+def effective_mu(mu, coefficients):
+    """Bitstream mean with the transition charge: each rising bit edge adds pair_charge of the
+    full-scale charge on the side of bit 0, which the loop returns with that much more of bit 1."""
+    mu = numpy.asarray(mu, dtype=float)
+    if coefficients.pair_charge == 0:
+        return mu
+    return mu + coefficients.pair_charge * rising_density(mu, coefficients)
 
 
 REPORT_WEIGHTS = numpy.array([decimator.report_weight(n) for n in range(decimator.CONVERSION_BITS)])

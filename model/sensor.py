@@ -66,14 +66,14 @@ class Model:
         return int(found[0])
 
     def nominal_mu(self, ctat_units=None):
-        return self.front_end.mu(self.temperatures, ctat_units)
+        return modulator.effective_mu(self.front_end.mu(self.temperatures, ctat_units), self.coefficients)
 
     def draws(self, include_global=True, draws=mismatch.DRAWS):
         return mismatch.draw(self.devices, self.global_up, self.global_down, draws=draws, include_global=include_global)
 
     def drawn_mu(self, ptat, ctat, ctat_units=None):
-        mu = self.nominal_mu(ctat_units)
-        return mu + mismatch.mu_shift(mu, ptat, ctat)
+        mu = self.front_end.mu(self.temperatures, ctat_units)
+        return modulator.effective_mu(mu + mismatch.mu_shift(mu, ptat, ctat), self.coefficients)
 
     def readings(self, mu, conversion):
         """Temperature of each mu through the modulator, the decimator and the logic's conversion."""

@@ -10,15 +10,15 @@ scaled by the square root of the unit count. The mismatch lines add in RSS. The 
 Monte Carlo of 2000 fixed-seed draws with every source, through the modulator and the
 logic's conversion, as |mean| + 3 sigma.
 
-The conversion is the one in the logic (A = 649.781 C, a = 8.75).
+The conversion is the one in the logic (A = 649.906 C, a = 8.75).
 
 | Source | -20 C (C) | 110 C (C) |
 |---|---|---|
-| PMOS signal units | 0.435 | 0.729 |
+| PMOS signal units | 0.436 | 0.731 |
+| Q1 | 0.421 | 0.497 |
 | Q_C | 0.221 | 0.492 |
-| Q1 | 0.424 | 0.489 |
-| N1, N2 | 0.270 | 0.470 |
-| Q8 | 0.152 | 0.174 |
+| N1, N2 | 0.271 | 0.471 |
+| Q8 | 0.151 | 0.177 |
 | CTAT amplifier input pair | 0.068 | 0.123 |
 | CTAT amplifier load | 0.059 | 0.102 |
 | R_PTAT | 0.015 | 0.017 |
@@ -31,10 +31,11 @@ The conversion is the one in the logic (A = 649.781 C, a = 8.75).
 | fe_bias mirrors | 0.000 | 0.000 |
 | Q_B | 0.000 | 0.000 |
 | fe_ota offset | 0.000 | 0.000 |
-| Per-device mismatch, RSS | 0.723 | 1.136 |
-| Global npn13G2 saturation current (8.7 %, 1 sigma) | 0.545 | 1.212 |
-| Quantization, nominal | 0.035 | 0.020 |
-| Systematic bow, nominal | +0.719 | +0.016 |
-| Total, Monte Carlo, abs(mean) + 3 sigma | 1.672 | 1.679 |
+| Per-device mismatch, RSS | 0.721 | 1.141 |
+| Global npn13G2 saturation current (8.7 %, 1 sigma) | 0.541 | 1.209 |
+| Quantization, nominal | 0.002 | 0.010 |
+| Systematic bow, nominal | +0.703 | +0.047 |
+| Of the bow, transition charge (0.206 % a pair) | -0.016 | +0.016 |
+| Total, Monte Carlo, abs(mean) + 3 sigma | 1.633 | 1.683 |
 
-The worst temperature of the total is 110 C with 1.679 C.
+The worst temperature of the total is 110 C with 1.683 C.

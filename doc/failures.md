@@ -725,8 +725,9 @@ of edges than bits of exactly one period would, as if each run of bit 1 were 0.6
 With 0.35 runs of bit 1 a cycle (the model's modulator at mu 0.448) that lowers the transistors'
 mu by about 2.2e-4 against the model, the opposite sign of the difference, so the cause lies
 elsewhere and is larger than 5.4e-4. The agreement bench itself, in the CI run of 93ce955 with
-the start-up's cascode preset, gives -0.36 C (model 1729 codes, transistors 1752). Open: the
-model has no block run that shows the difference, and the row stays pending.
+the start-up's cascode preset, gives -0.36 C (model 1729 codes, transistors 1752). The cause
+was found later (see "Model and transistors differed by the charge of each pair of bit
+transitions").
 
 ## Cold start at slow MOS with fast passives ended in the high-current state
 
@@ -824,3 +825,42 @@ through PBC, and V_REF itself sinks from 1.27 to 1.11 V with the starved bias. T
 microsecond. A recovery within 50 us needs a flip after a re-arm that does not overshoot d2, or
 a detector that holds the start-up until the replica current is near its running value. Not
 mended yet.
+
+## Model and transistors differed by the charge of each pair of bit transitions
+
+A copy of the early deck at tt was run for 200 us with meters on the front end's two current
+outputs and between dac_steer and the summing node (extracted fe_core, run by hand). Over edges
+60 to 200 the front end delivered 512.36 and 630.40 nA, a mu of 0.448353 against 0.448346 from
+the charge bench's operating point, so the currents do not move in operation. The charge
+steered into the summing node was 0.64 nA above what bits of exactly one period carry. Sorted by
+the bits on either side of each bit edge, windows with no edge carried under 0.1 fC of excess,
+each 0-to-1 edge about 2.4 fC more on the side of bit 0, and each 1-to-0 edge about -0.1 fC.
+A pair of transitions therefore adds 2.3 fC, 0.20 % of (I_PTAT + I_CTAT) T. The loop returns it
+with more of bit 1, and at 0.27 rising edges a cycle that is the 5.4e-4 of mu between the
+transistors and the model.
+
+The charge bench cannot see it, because it drives dac_steer with ideal complementary bits
+through 2 kOhm. Two block transients at tt showed where it comes from. With the comparator and
+clock generator driving dac_steer and a pattern forced on both of the comparator's inputs, a
+pair added 0.07 %. With v1 on the comparator's own input, as in the modulator, it added 0.13
+to 0.21 %, but v1 then outweighed the forced input and the pattern could not be held. Part of
+the charge follows the SR latch's bit edges and part the comparator's coupling to v1 at the
+decision. The two were not separated further.
+
+Fix: the model now takes the charge of a pair from a block transient of the whole modulator
+(benches/transition.sp: the front end and the modulator written out with a meter on the summing
+node, the clock and the bit through the sensor's level shifters, 100 free-running cycles at the
+corner's own temperature, model/transitions.py sorting the windows). Each rising bit edge adds
+that charge on the side of bit 0, so the model's mu becomes mu + q_pair D(mu), where D is the
+modulator's rising edges per cycle, averaged over +-0.002 of mu (model/modulator.py). At tt the
+block transient gives 0.206 % (run by hand), and the whole-circuit copy 0.200 %. A first cut of
+the deck clocked the comparator from an ideal source and left the bit level shifter out. It
+stopped twice with 'timestep too small' at an npn13G2 of the vcm_sc stack (at 88.5 and 101.5
+us), after the temperature limiting function received a NaN, and it gave 0.196 % where it ran
+through. With the level shifters in place the same deck ran through.
+
+The model's ideal modulator gives D = 0.34 at mu 0.448, where the transistors' bits had 0.27, so
+the model moves mu by 6.7e-4 where 5.4e-4 was measured. The model results of the CI run of
+93ce955 at tt, with a pair charge of 0.197 % put in by hand, decode 1757 codes against the
+1752 of that run's report, +0.08 C. The conversion was then refitted from the model with the
+transition charge (`make budget`, `make model-conversion`).

@@ -12,7 +12,8 @@ The front end is described by what it is measured to do, not by the ideal formul
 
     I_PTAT = dVBE / R_PTAT        dVBE = V(q1) - V(q8), simulated
     I_CTAT = VBE / R_CTAT         VBE = V(vbe) of Q_C, simulated
-    mu = I_PTAT (1 + e_P) / (I_PTAT (1 + e_P) + I_CTAT (1 + e_C))
+    mu_0 = I_PTAT (1 + e_P) / (I_PTAT (1 + e_P) + I_CTAT (1 + e_C))
+    mu = mu_0 + q_pair D(mu_0)
     T = A mu - B + trim
 
 R_PTAT and R_CTAT are the effective values dVBE / I_PTAT and VBE / I_CTAT of the same run, so
@@ -20,6 +21,14 @@ every offset of the real circuit stays in them. e_P and e_C are the charge error
 a bit 1 at the summing node, taken from the charge bench's deck at the corner's own
 temperature. Another R_CTAT unit count scales I_CTAT by the ratio of counts and keeps VBE as
 simulated (model/equations.py).
+
+q_pair is the charge that a pair of bit transitions (0 to 1 and back) adds at the summing node,
+as a fraction of (I_PTAT + I_CTAT) T, from a block transient of the running modulator. D is the
+number of rising bit edges per cycle of the model's modulator at that mu, averaged over
++-0.002 of mu, because the bare curve is jagged at every rational mu and the circuit's noise
+dithers it. The loop returns the charge of each pair with more of bit 1, so mu rises by
+q_pair D. Mismatch draws move mu_0, and the charge of a pair is taken as the same at every
+temperature of the range.
 
 The modulator (model/modulator.py) is simulated bit by bit from reset over the 562 cycles of a
 report. Its coefficients come from the netlist and the kit's cap_cmim densities at the corner:
@@ -40,6 +49,7 @@ $SIGNOFF_DIR/model, at most two at a time:
 | start_C, at the corner's own temperature C | the unperturbed operating point of the loaded front end (benches/frontend_loads.inc) |
 | segment_E, for E each of -20, 27 and 110 C but the corner's own | operating points and every mismatch step from the corner's temperature to E |
 | charge | charge per bit of I_PTAT and I_CTAT through dac_steer, OTA1 and the dumper |
+| transition | charge of a pair of bit transitions, from 100 free-running cycles of the front end and the modulator with a meter on the summing node (benches/transition.sp, model/transitions.py) |
 | noise_T at -20 C, 27 C and the hot end | .noise of the loaded front end with the CTAT source |
 
 The start run solves the corner's own temperature from the loop bench's operating-point
