@@ -122,19 +122,20 @@ and 1/f noise. The bench counts the rppd instances with a non-zero contribution
 
 ## Figures at tt
 
-All from `make budget`, which runs `signoff sim signoff/husotherm.toml model --corner tt` (model,
-extracted fe_core, the other cells' schematics, in build/model/budget), with the logic's
-conversion of today (R_CTAT 70 units, a = 8.75, A = 649.78 C):
+From the model bench at tt in the CI run of 4aaf95f (model, extracted fe_core, the other cells'
+schematics), with the logic's conversion of today (R_CTAT 70 units, a = 8.75, A = 649.90 C).
+`make budget` gives the same block figures:
 
 | Figure | Value |
 |---|---|
 | I_PTAT, I_CTAT at 27 C | 512.3 nA, 630.4 nA |
 | dVBE at 27 C | 55.04 mV, 2.34 % above (kT/q) ln 8 |
 | Charge error of a bit 0, a bit 1 | +0.006 %, -0.006 % |
+| Charge of a pair of bit transitions, of (I_PTAT + I_CTAT) T | +0.206 % |
 | Trimmed inaccuracy, abs(mean) + 3 sigma, worst at 110 C | 1.68 C |
-| at -20 C | 1.67 C |
-| Systematic bow after the trim, -20 C and 110 C | +0.72 C, +0.02 C |
-| Mismatch alone, 3 sigma, -20 C and 110 C | 0.71 C, 1.12 C |
+| at -20 C | 1.63 C |
+| Systematic bow after the trim, -20 C and 110 C | +0.70 C, +0.05 C |
+| Mismatch alone, 3 sigma, -20 C and 110 C | 0.71 C, 1.14 C |
 | Resolution, estimate from .noise, worst (27 C) | 0.022 C rms (flicker 0.019, thermal 0.008, quantization 0.008) |
 
 The source-by-source budget is in the error budget document, which `make budget` writes. The
@@ -146,7 +147,7 @@ before them (the same bench on that circuit), and Q_C, Q1 and N1/N2 now come clo
 The mismatch bench draws 20 samples of the same per-device mismatch. In the CI run of 93ce955
 (extracted fe_core) its 3 sigma at tt was 1.33 C at 110 C and 0.70 C at -20 C, about means of
 -0.21 C and +0.82 C. The 95 % chi-square interval of a 20-sample sigma is 0.76 to 1.46 times the
-sample figure, 1.01 to 1.95 C at 110 C and 0.53 to 1.03 C at -20 C. The model's 1.12 C and
+sample figure, 1.01 to 1.95 C at 110 C and 0.53 to 1.03 C at -20 C. The model's 1.14 C and
 0.71 C lie inside both, so no source that the samples draw is missing. On the circuit before the
 longer signal units the bench gave 1.39 C and 0.95 C and the model 1.39 C and 0.87 C. The part of
 the bench's figure that the third design review could not place comes from the npn13G2 units of
@@ -157,9 +158,10 @@ which that review's split did not count.
 
 The refit (sensor.refit) evaluates another R_CTAT unit count against the 8 units of R_PTAT by
 scaling I_CTAT, and for each count takes the A that makes the largest |mean| + 3 sigma of the
-trimmed error smallest, with B set so that the nominal sensor reads 27 C at 27 C. At tt (the run
-above, mismatch and global spread included), `scripts/fit_conversion.py --model --ctat-units N`
-gives:
+trimmed error smallest, with B set so that the nominal sensor reads 27 C at 27 C. At tt
+(`make budget` before the charge of bit transitions was in the model, mismatch and global
+spread included), `scripts/fit_conversion.py --model --ctat-units N` gave the table below. With
+that charge the fit for 70 units gives 1.68 C (A = 649.90 C); the other counts were not rerun.
 
 | R_CTAT units | a | A (C) | Largest trimmed error (C) |
 |---|---|---|---|
@@ -177,9 +179,9 @@ the cold end, where the mismatch is smaller: the nominal error after the trim is
 
 `make model-conversion` writes rtl/husotherm_conversion.svh from the model results of
 `make budget` for the circuit's own R_CTAT count (`--search` also picks the count). The header
-of today was written so (A = 649.7822 C, B = 264.3460 C). The charge errors of a bit, which come
-from a short transient, moved by a few parts in 1e5 when the start-up's cascode preset was added, and the fitted A
-moved by 0.22 C with them.
+of today was written so, with the charge of bit transitions in the model (A = 649.8988 C,
+B = 264.8562 C). Without that charge the fit had given A = 649.7822 C and B = 264.3460 C, and the
+model read 0.45 C high at 27 C through it.
 
 ## Agreement
 
@@ -204,25 +206,26 @@ the row is missed and stays pending (see the failure log).
 
 ## Corners
 
-The model bench runs at every corner. The figures below come from the CI run of 93ce955
+The model bench runs at every corner. The figures below come from the CI run of 4aaf95f
 (`signoff run signoff/husotherm.toml`, model, extracted fe_core, the other cells'
-schematics), with the conversion of today (A = 649.78 C). At slow_cold and fast_hot the global
+schematics), with the conversion of today (A = 649.90 C). At slow_cold and fast_hot the global
 saturation-current spread is not drawn again (see "Monte Carlo").
 
 | Figure | slow_cold | tt | fast_hot |
 |---|---|---|---|
 | I_PTAT, I_CTAT at 27 C | 466.0 nA, 578.6 nA | 512.3 nA, 630.4 nA | 568.9 nA, 696.1 nA |
-| Untrimmed reading at 27 C, nominal | -1.39 C | +0.02 C | +0.78 C |
-| Trimmed inaccuracy, worst (at 110 C) | 2.005 C | 1.679 C | 1.741 C |
-| at -20 C | 1.89 C | 1.67 C | 1.20 C |
-| with the global spread drawn again, worst | 2.58 C | | 2.27 C |
-| Bow after the trim, -20 C and 110 C | +1.16 C, -0.92 C | +0.72 C, +0.02 C | +0.47 C, +0.63 C |
-| Mismatch alone, 3 sigma, -20 C and 110 C | 0.72 C, 1.10 C | 0.71 C, 1.12 C | 0.70 C, 1.13 C |
+| Charge of a pair of bit transitions | 0.162 % (13 pairs) | 0.206 % (21 pairs) | 0.195 % (24 pairs) |
+| Untrimmed reading at 27 C, nominal | -1.52 C | +0.00 C | +0.77 C |
+| Trimmed inaccuracy, worst (at 110 C) | 2.010 C | 1.683 C | 1.757 C |
+| at -20 C | 1.86 C | 1.63 C | 1.15 C |
+| with the global spread drawn again, worst | 2.58 C | | 2.28 C |
+| Bow after the trim, -20 C and 110 C | +1.14 C, -0.88 C | +0.70 C, +0.05 C | +0.45 C, +0.61 C |
+| Mismatch alone, 3 sigma, -20 C and 110 C | 0.72 C, 1.11 C | 0.71 C, 1.14 C | 0.71 C, 1.14 C |
 | Resolution, estimate from .noise, worst (at 27 C) | 0.023 C rms | 0.022 C rms | 0.022 C rms |
 
 At tt and fast_hot the start run takes the power-up transient, 1.5 to 2 minutes of each run.
 The hot end of the noise estimate is 84 C at slow_cold, where Newton alone fails at 92.7 C,
 93.4 C at tt and 110 C at fast_hot. The trimmed inaccuracy misses the specification's 2 C at
-slow_cold by 0.005 C. The mismatch alone is nearly the same at every corner, so the difference
+slow_cold by 0.010 C. The mismatch alone is nearly the same at every corner, so the difference
 is the bow after the trim, which the process corner tilts. A one-point trim removes an offset,
 not a tilt, so the corner's bow stays in the trimmed figure whatever A is chosen at tt.
