@@ -62,7 +62,7 @@ come from Icarus and the stock flow in the same run.
 | Trimmed inaccuracy after a 27 C trim, abs(mean) + 3 sigma (model) | 2 C max | 1.68 C | 2.00 C (2.005) | 1.74 C | met at tt and fast_hot, missed by 0.005 C at slow_cold, pending |
 | Stretch: the same, 1 C (model) | 1 C max | 1.68 C | 2.00 C | 1.74 C | missed (a stretch row) |
 | Resolution, 512-cycle conversion, estimate from .noise (model) | 0.05 C max | 0.022 C | 0.023 C | 0.022 C | met |
-| Model minus transistors at 27 C, whole report (agreement) | +-0.3 C | -0.36 C | | | missed, pending |
+| Model minus transistors at 27 C, whole report (agreement) | +-0.3 C | +0.08 C (CI run of 4aaf95f) | | | met |
 
 The same CI run met the crossing cases kept as rows: start-up in 35.3 and 36.4 us at slow_cold
 with vdda 3.63 V, and loop and CTAT phase margins of 64.4 and 60.5 deg at fast_hot with vdda

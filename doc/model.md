@@ -191,18 +191,16 @@ d_cosim), and prints delta_c, the model's decoded temperature of the whole repor
 transistors', both at trim 0. `--report-log FILE` decodes an existing report log instead, for
 development.
 
-In the CI run of 93ce955 (extracted fe_core) it gave:
+In the CI run of 4aaf95f (extracted fe_core, the charge of bit transitions in the model) it gave:
 
 | Figure | Model | Transistors |
 |---|---|---|
-| Code of the whole report (1/64 C, trim 0) | 1729 | 1752 |
-| Decoded temperature at 27 C | 27.016 C | 27.375 C |
-| delta_c | -0.36 C | |
+| Code of the whole report (1/64 C, trim 0) | 1728 | 1723 |
+| Decoded temperature at 27 C | 27.000 C | 26.922 C |
+| delta_c | +0.08 C | |
 
-The report took 2,204 s of CPU. The transistors' bitstream mean is about 5.4e-4 above the
-model's, down from 8.1e-4 on the circuit before vcm was split (-0.53 C there). Neither the loaded
-front end nor the charge bench shows it, and the comparator's bit edges move it the other way, so
-the row is missed and stays pending (see the failure log).
+Before the transition charge was in the model the same bench gave -0.36 C (CI run of 93ce955).
+The failure log gives the cause.
 
 ## Corners
 
