@@ -519,12 +519,16 @@ def front_end_noise(setup, groups):
         return dict(pool.map(solve, groups))
 
 
+def bench_deck(setup, name):
+    """A deck of benches/ with the corner's header and the netlist after its title."""
+    deck = (setup.root / "benches" / f"{name}.sp").read_text().replace("$ROOT", str(setup.root))
+    title, rest = deck.split("\n", 1)
+    return f"{title}\n{setup.header_text}\n.include {setup.netlist}\n{rest}"
+
+
 def charge_per_bit(setup):
     """Charge of a bit 0 and a bit 1 against I T, from the charge bench's deck at the corner's own temperature."""
-    deck = (setup.root / "benches" / "charge.sp").read_text().replace("$ROOT", str(setup.root))
-    title, rest = deck.split("\n", 1)
-    text = f"{title}\n{setup.header_text}\n.include {setup.netlist}\n{rest}"
-    log = run_deck(setup, "charge", text)
+    log = run_deck(setup, "charge", bench_deck(setup, "charge"))
     found = {"ptat": [], "ctat": []}
     for name, value in CHARGE_FIGURE.findall(log):
         found[name].append(float(value))
@@ -535,10 +539,7 @@ def charge_per_bit(setup):
 
 def transition_charge(setup):
     """Charge of a pair of bit transitions in the running modulator at the corner's own temperature."""
-    deck = (setup.root / "benches" / "transition.sp").read_text().replace("$ROOT", str(setup.root))
-    title, rest = deck.split("\n", 1)
-    text = f"{title}\n{setup.header_text}\n.include {setup.netlist}\n{rest}"
-    run_deck(setup, "transition", text, outputs=("transition.raw",))
+    run_deck(setup, "transition", bench_deck(setup, "transition"), outputs=("transition.raw",))
     vectors = read_ascii_raw(setup.folder / "model" / "transition.raw")
     try:
         found = transitions.measure(vectors["time"], vectors["i(vmeter_sum)"], vectors["i(vmeter_ptat)"],

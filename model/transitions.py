@@ -52,8 +52,8 @@ def measure(time, summing, ptat, ctat, bits, threshold, first_bit, last_bit, per
     # Median phase of the bit edges within the period
     edges = bit_edges(time, bits, threshold)
     phase = float(numpy.median(numpy.mod(edges / period, 1.0)))
-    if phase > 1 - WINDOW_PHASE:
-        raise TransitionError(f"the bit edges sit {phase:.3f} of a period after the clock edge")
+    if phase >= WINDOW_PHASE:
+        raise TransitionError(f"the bit edges sit {phase:.3f} of a period after the clock edge, past the windows' start")
 
     # Mean currents over the windows
     start, stop = (first_bit + WINDOW_PHASE) * period, (last_bit + 1 + WINDOW_PHASE) * period

@@ -62,6 +62,11 @@ def test_a_bit_that_never_changes_fails():
         measure(time, current, ptat, ctat, numpy.zeros_like(bits), 1.65, 10, 110)
 
 
+def test_bit_edges_past_the_window_start_fail():
+    with pytest.raises(TransitionError):
+        measure(*record(phase=0.4), 1.65, 10, 110)
+
+
 def test_a_short_record_fails():
     with pytest.raises(TransitionError):
         measure(*record(count=60), 1.65, 10, 110)
