@@ -25,9 +25,10 @@ deps: $(VENV)/installed
 	@for tool in ngspice xschem iverilog vvp yosys magic klayout signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
-$(VENV)/installed:
+# The package list lives here, so an environment made before a change to it is topped up
+$(VENV)/installed: Makefile
 	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib
 	@touch $@
 
 # Run the unit tests of the project's scripts

@@ -3,7 +3,7 @@
 import pya
 
 gds = globals().get("gds", "build/layout/fe_core.gds")
-png = globals().get("png", "doc/fe_core_layout.png")
+png = globals().get("png", "build/layout/fe_core_layout.png")
 layers = globals().get("layers", "")
 width = int(globals().get("width", "900"))
 

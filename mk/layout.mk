@@ -44,8 +44,10 @@ build/layout/fe_core_extracted.spice: build/layout/fe_core.gds build/layout/fe_c
 	@echo "npn13G2 named: $$(grep -o '^Xq[18c]-' $@ | sort | uniq -c | tr '\n' ' ')"
 	@test "$$(grep -c '^Xq1-' $@) $$(grep -c '^Xq8-' $@) $$(grep -c '^Xqc-' $@)" = "4 32 8" || { echo "npn13G2 groups are not 4, 32 and 8"; exit 1; }
 
-# Picture of the layout for the documents
-layout-png: build/layout/fe_core.gds
+# Picture of the layout, which make datasheet titles into doc/
+layout-png: build/layout/fe_core_layout.png
+
+build/layout/fe_core_layout.png: build/layout/fe_core.gds layout/fe_core_png.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/fe_core_png.py \
-	  -rd gds=$< -rd png=doc/fe_core_layout.png \
+	  -rd gds=$< -rd png=$@ \
 	  -rd layers=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp

@@ -87,7 +87,7 @@ that ends with SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything th
 on the pending list, signoff/pending.
 
 On a fresh machine two commands cover everything. Both make the project's own Python
-environment in build/venv (numpy, scipy, pytest), so you need only Debian's python3-venv.
+environment in build/venv (numpy, scipy, pytest, matplotlib), so you need only Debian's python3-venv.
 
 ```
 make report   # one whole 562-cycle report at typical, printing the decoded temperature
@@ -107,6 +107,12 @@ bench at five crossings of the specification's ranges (crossings/husotherm_cross
 writes doc/crossings.md, misses included. `make budget` runs the model bench at typical and
 writes doc/error_budget.md from it, and `make model-conversion` then refits A and B from the
 model into rtl/husotherm_conversion.svh.
+
+`make datasheet RUN_NAME="..."` draws the datasheet's figures from a finished sign-off run and
+writes its results table between the two markers in the datasheet. It simulates nothing. It reads
+build/signoff/husotherm and build/signoff/fe_core unless you give RUN and FE_CORE_RUN, and
+RUN_NAME names that run in the table and on every picture. The layout picture in doc/ is written
+by this target too, with the run's name as its title.
 
 ## Drawn front-end core
 
@@ -133,7 +139,7 @@ metal3 trunk at the right edge, where every port is labelled.
 ```
 make layout            # build/layout/fe_core.gds and the LVS schematic
 make layout-extracted  # the extracted netlist that signoff/fe_core.toml simulates
-make layout-png        # doc/fe_core_layout.png
+make layout-png        # build/layout/fe_core_layout.png
 ```
 
 The LVS schematic is build/spice/fe_core.spice as it stands. fe_core's schematic carries no
@@ -161,7 +167,7 @@ capacitance, so most of the wiring capacitance on vgn lies under N1 and N2.
 | rtl/ | husotherm_digital in SystemVerilog, the clock gate and the co-simulation wrapper |
 | benches/ | ngspice decks and the logic bench script |
 | flow/ | the stock OpenROAD flow for the logic |
-| scripts/ | conversion fit and sweep, report decoding, trimmed mismatch error, crossing runs |
+| scripts/ | conversion fit and sweep, report decoding, trimmed mismatch error, crossing runs, datasheet |
 | model/ | the sensor model (block runs, mismatch, noise, modulator, budget, agreement), the decimator reference and the conversion sweep |
 | layout/ | the Magic script that draws fe_core, its PCell step and the picture script |
 | tests/ | unit tests, Icarus benches and their cases |
