@@ -11,6 +11,10 @@ transistor row met at three corners and the drawn core, read as netlists and ben
 mismatch samples of a CI run and three short runs. R23 to R26 come from a review of the changes
 that it led to.
 
+Four planted faults, each a patch that signoff's faults check applies to a copy of the
+project, show that a designer's slip in a covered block fails its row. The last column names
+the fault where one covers the finding.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 30 8 30 28
@@ -28,7 +32,8 @@ that it led to.
      - Miller C_c (cap_cmim) from vgn to d2 in series with a nulling rppd R_z, OTA tail near
        1 uA, and vgp loaded by the four signal units alone, with every bias leg on the
        separate replica mirror.
-     - Bench loop at every corner (mirror_loop_phase_margin), bench startup.
+     - Bench loop at every corner (mirror_loop_phase_margin), bench startup. Planted fault
+       rz_left_out (C_c tied straight to vgn), caught by mirror_loop_phase_margin.
    * - R2
      - If d2 wakes near vdda, the OTA pulls vgn down against the start-up branch, and slewing
        2 pF by 2.4 V with 0.09 uA takes 53 us, over the start-up limit.
@@ -50,8 +55,9 @@ that it led to.
      - serious
      - a is chosen near 8.5 (R_CTAT is 68 unit resistors against 8 for R_PTAT), and A, B and
        the final a are fitted to minimise the error left after a 27 C trim.
-     - Conversion fit from the front-end sweep; benches early and report; the model bench
-       (not built yet, listed in signoff/pending).
+     - Benches early and report; the model bench at every corner (trimmed_inaccuracy) and at
+       tt (untrimmed_typical, a row of the project's own that holds the logic's conversion to
+       the model's fit).
    * - R5
      - With single npn13G2 devices (10 % saturation-current mismatch per instance) the 3 sigma
        error after trim reaches about 2.4 C at 110 C.
@@ -59,7 +65,8 @@ that it led to.
      - Q1, Q8 and Q_C are 4, 32 and 8 repeated unit devices, N1 and N2 near 1500 um2 each.
        The global saturation-current spread is PTAT, so the 1 C stretch row is out of reach
        by analysis and stays printed.
-     - Mismatch bench and model Monte Carlo (not built yet, listed in signoff/pending).
+     - Bench mismatch; the model bench's Monte Carlo at every corner (trimmed_inaccuracy,
+       stretch row trimmed_inaccuracy_stretch).
    * - R6
      - A 110 C die with +20 C of trim wraps to -126 C, an all-ones bitstream sums to 0 in
        16 bits, and a stuck bitstream decodes to a plausible -27.8 C.
@@ -76,7 +83,8 @@ that it led to.
      - The report is registered at edge 562 from the sum that includes that edge's bit, and
        w(n) = min(n, 512 - n) gives the first conversion bit weight 0.
      - Logic bench cases that count edges from start to ready and to the fall of enable, and
-       flip the first conversion bit; bench report.
+       flip the first conversion bit; bench report. Planted fault early_result_late (the
+       early result registered at edge 307), caught by logic_mismatches.
    * - R8
      - V_REF and vcm built as VBE plus a resistor drop need about 700 rppd instances, a report
        near 38 minutes of CPU, and a 27 us vcm time constant that biases the early result.
@@ -160,7 +168,10 @@ that it led to.
      - Bench mismatch, 20 fixed seeds at tt (mismatch_trimmed_hot, mismatch_trimmed_cold)
        and at slow_cold and fast_hot (mismatch_trimmed_hot_corners,
        mismatch_trimmed_cold_corners, rows of the project's own, each missed at one corner
-       and listed in signoff/pending); the model (not built yet, listed in signoff/pending).
+       and listed in signoff/pending); the model bench (trimmed_inaccuracy, and the CTAT
+       amplifier's lines of doc/error_budget.md). Planted fault ctat_sense_width (the
+       sense-side input device at half the width of its partner, a systematic offset),
+       caught by untrimmed_typical in the model.
    * - R17
      - A single-stage amplifier cannot reach the follower's gate, near 1.50 V at slow_cold,
        from a PMOS tail whose inputs sit at vbe, so I_CTAT would come out 20 % low.
@@ -199,7 +210,8 @@ that it led to.
      - minor
      - fe_core's schematic has no wire loads, and its netlist is the LVS schematic as it
        stands.
-     - lvs in the drawn core's configuration.
+     - lvs in the drawn core's configuration. Planted fault rptat_segment_bypassed (one
+       R_PTAT bar with rtop at both ends), caught by lvs.
    * - R21
      - The text beside the re-arm sink gave 5 to 9 % of MK, but at fast MOS with slow
        passives, -20 C and 3.63 V it reaches 22 % of MK.
@@ -234,7 +246,8 @@ that it led to.
      - R_z is 270 um of rppd (about 280 kOhm), C_c stays 6 pF, and loop and startup were
        closed at every corner on the schematic before the layout changed.
      - Bench loop (mirror_loop_phase_margin, and mirror_loop_phase_margin_drawn in the drawn
-       core's configuration) and bench startup (startup_time), every corner.
+       core's configuration) and bench startup (startup_time), every corner. Planted fault
+       rz_left_out, caught by mirror_loop_phase_margin.
    * - R25
      - A follower on vcm large enough for the pumped charge takes about 1.5 uA and breaks the
        active current row, and a 10 mV dip from decoupling alone needs about 41 pF, which the

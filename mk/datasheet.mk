@@ -2,7 +2,7 @@
 
 RUN ?= build/signoff/husotherm
 FE_CORE_RUN ?= build/signoff/fe_core
-DATASHEET ?= doc/datasheet.md
+DATASHEET ?= doc/datasheet.md README.md
 
 .PHONY: datasheet
 

@@ -621,7 +621,7 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="the sensor's sign-off run folder, holding spec/")
     parser.add_argument("--fe-core-run", required=True, help="fe_core's sign-off run folder, holding spec/")
     parser.add_argument("--run-name", required=True, help="name of the run for the datasheet")
-    parser.add_argument("--datasheet", required=True, help="markdown file with the results markers")
+    parser.add_argument("--datasheet", required=True, nargs="+", help="markdown files with the results markers")
     parser.add_argument("--out", required=True, help="folder of the pictures")
     parser.add_argument("--config", default=CONFIG)
     parser.add_argument("--fe-core-config", default=FE_CORE_CONFIG)
@@ -635,7 +635,7 @@ def main(argv=None):
     spec = need_folder(Path(args.run) / "spec", "sensor run spec folder")
     fe_core_spec = need_folder(Path(args.fe_core_run) / "spec", "fe_core run spec folder")
     out = need_folder(args.out, "output folder")
-    datasheet = need_file(args.datasheet, "datasheet")
+    documents = [need_file(path, "datasheet") for path in args.datasheet]
     picture = need_file(ROOT / args.layout_picture, "layout picture (make layout-png)")
     header = need_file(ROOT / args.header, "conversion header")
     config = read_config(args.config)
@@ -657,7 +657,7 @@ def main(argv=None):
     table = results_table(rows, {**values, **fe_core_values}, list(config.corners))
     sentence = (f"Every figure below comes from one sign-off run of the sensor and of the drawn front-end core, "
                 f"the {args.run_name}.")
-    text = replace_results(datasheet.read_text(), f"{sentence}\n\n{table}")
+    texts = {document: replace_results(document.read_text(), f"{sentence}\n\n{table}") for document in documents}
     say(f"{len(rows)} rows in the results table")
 
     # Transistor figures
@@ -681,8 +681,9 @@ def main(argv=None):
     plot_mu(models, samples, early, temperatures, gain, args.run_name, count, out / "datasheet_mu.png")
     plot_trimmed(models, errors, samples, args.run_name, count, out / "datasheet_trimmed.png")
     plot_layout(picture, args.run_name, out / "fe_core_layout.png")
-    datasheet.write_text(text)
-    say(f"wrote the results into {datasheet}")
+    for document, text in texts.items():
+        document.write_text(text)
+        say(f"wrote the results into {document}")
     return 0
 
 

@@ -183,6 +183,13 @@ of today was written so, with the charge of bit transitions in the model (A = 64
 B = 264.8562 C). Without that charge the fit had given A = 649.7822 C and B = 264.3460 C, and the
 model read 0.45 C high at 27 C through it.
 
+The row untrimmed_typical holds the model's untrimmed reading at 27 C and tt (the bench's
+untrimmed_room_c, 0.00 C with today's header) within the 1.5 C that the plan gives the
+untrimmed error at tt. A circuit change that moves mu at 27 C fails it until you rerun
+`make budget` and `make model-conversion`. The planted fault ctat_sense_width, which draws the
+CTAT amplifier's sense-side input device at half width, reads +13.2 C there (signoff sim model
+at tt on a patched copy, extracted fe_core).
+
 ## Agreement
 
 The agreement bench (`python3 -m model.agreement`) runs the model's block runs at tt and 27 C
