@@ -53,8 +53,8 @@ the fault where one covers the finding.
      - With a = 11 the bitstream mean is concave in temperature, and after a 27 C trim both
        ends read about -1.5 C, which with the other terms exceeds the trimmed limit.
      - serious
-     - a is chosen near 8.5 (R_CTAT is 68 unit resistors against 8 for R_PTAT), and A, B and
-       the final a are fitted to minimise the error left after a 27 C trim.
+     - a is 8.75 (R_CTAT is 70 unit resistors against 8 for R_PTAT), and A, B and a are
+       fitted in the model to minimise the error left after a 27 C trim.
      - Benches early and report; the model bench at every corner (trimmed_inaccuracy) and at
        tt (untrimmed_typical, a row of the project's own that holds the logic's conversion to
        the model's fit).
