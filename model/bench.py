@@ -68,7 +68,7 @@ def build(setup):
 
 def figures(model, conversion, refit=False):
     """Every figure the bench prints, in order."""
-    gain = conversion.gain / decimator.CODES_PER_DEGREE / 2 ** (conversion.shift - 16)
+    gain = conversion.gain_c
     hot, cold, room = model.index(sensor.HOT_C), model.index(sensor.COLD_C), model.index(mismatch.ROOM_C)
     front = model.front_end
     out = {}

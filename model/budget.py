@@ -34,14 +34,14 @@ def global_contribution(model, gain):
 def quantization_contribution(model, conversion):
     """Largest trimmed quantization error of the nominal sensor: modulator and logic against exact mu."""
     mu = model.nominal_mu()
-    gain = conversion.gain / decimator.CODES_PER_DEGREE / 2 ** (conversion.shift - 16)
+    gain = conversion.gain_c
     through = model.readings(mu[None, :], conversion)[0]
     exact = gain * mu - conversion.offset / decimator.CODES_PER_DEGREE
     return numpy.abs(mismatch.trimmed((through - exact)[None, :] + model.temperatures, model.temperatures)[0])
 
 
 def table(model, conversion, run):
-    gain = conversion.gain / decimator.CODES_PER_DEGREE / 2 ** (conversion.shift - 16)
+    gain = conversion.gain_c
     cold, hot = model.index(sensor.COLD_C), model.index(sensor.HOT_C)
     lines = contributions(model, gain)
     rows = sorted(lines.items(), key=lambda item: -item[1][hot])

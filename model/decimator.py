@@ -9,7 +9,8 @@ CONVERSION_BITS = 512
 REPORT_EDGES = SETTLING_BITS + CONVERSION_BITS
 EARLY_EDGE = SETTLING_BITS + EARLY_BITS
 LAST_EDGE = REPORT_EDGES
-FULL_SCALE = 1 << 16
+MU_BITS = 16
+FULL_SCALE = 1 << MU_BITS
 MU_LOW = FULL_SCALE // 4
 MU_HIGH = int(0.65 * FULL_SCALE)
 TEMP_MAX = (1 << 13) - 1
@@ -24,6 +25,11 @@ class Conversion:
     shift: int
     gain: int
     offset: int
+
+    @property
+    def gain_c(self):
+        """A in C per unit of mu."""
+        return self.gain / CODES_PER_DEGREE / 2 ** (self.shift - MU_BITS)
 
 
 @dataclass(frozen=True)

@@ -669,7 +669,7 @@ def main(argv=None):
 
     # Model at each corner
     conversion = decimator.read_conversion(header)
-    gain = conversion.gain / decimator.CODES_PER_DEGREE / 2 ** (conversion.shift - 16)
+    gain = conversion.gain_c
     models = load_models(spec)
     errors = {}
     for corner, model in models.items():
