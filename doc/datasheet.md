@@ -5,7 +5,7 @@ controller. You request a reading with one pulse on start, and 562 microseconds 
 logic delivers a 14-bit temperature in steps of 1/64 C, after an early result at 306
 microseconds. Between requests the analog part is powered down, so a reading every
 millisecond costs about 5.4 uA of analog supply current on average at 27 C and the typical
-process. The range is -20 to 110 C, and one reading at 27 C trims the offset.
+process (CI run of 8d2ffb4, transistors, extracted fe_core). The range is -20 to 110 C, and one reading at 27 C trims the offset.
 
 ## Operation
 
@@ -39,6 +39,8 @@ vddd signals.
 | vdda | 3.3 V | 2.97 to 3.63 V | front end, modulator, shifters (sg13_hv devices) |
 | vddd | 1.2 V | 1.08 to 1.32 V | logic, low side of the shifters |
 | vss | 0 V | | both |
+
+The currents come from the CI run of 8d2ffb4 (transistors, extracted fe_core).
 
 | Current | Figure | Conditions |
 |---|---|---|
@@ -88,7 +90,7 @@ Edge 0 is the rising clock edge that samples start high. Times are given for a 1
 |---|---|---|---|
 | Request | 0 | 0 us | start is sampled high, busy rises |
 | Enable | after 0 | 0 us | enable rises and clk_a starts, the front end starts up |
-| Settling | 1 to 50 | 1 to 50 us | bits are sampled and discarded while the front end settles (23 to 39 us to 0.1 % in the startup bench) |
+| Settling | 1 to 50 | 1 to 50 us | bits are sampled and discarded while the front end settles (23 to 39 us to 0.1 % in the startup bench, CI run of 8d2ffb4, transistors, extracted fe_core) |
 | Conversion | 51 to 562 | 51 to 562 us | 512 bits with sinc2 weights min(n, 512 - n) |
 | Early result | 306 | 306 us | ready pulses with final low; temp and mu hold the sum of the first 256 conversion bits, weights min(n, 256 - n) |
 | Report | 562 | 562 us | ready pulses with final high; temp and mu hold the 512-bit result |
@@ -113,7 +115,8 @@ bench's 20 samples spreads by 10.8 C (3 sigma, through A) at each corner.
 
 1. Hold the die at 27 C, with the chip idle so that it does not heat itself.
 2. Set trim to 0 and request readings. Take temp of the report (final high) and average
-   several reports, because one report carries about 0.022 C rms of noise, more than one step.
+   several reports, because one report carries about 0.022 C rms of noise, more than one step (model
+   estimate from .noise, CI run of 8d2ffb4).
 3. Compute trim = 1728 - temp, rounded to a whole step, where 1728 is 27 C in steps of 1/64 C.
 4. Store trim in the fuses or registers that drive the trim port.
 
