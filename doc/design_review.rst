@@ -269,3 +269,9 @@ the fault where one covers the finding.
        split did not count (doc/model.md).
      - Bench model (mismatch_hot_3sigma_c, mismatch_cold_3sigma_c and the budget table),
        compared with bench mismatch.
+   * - R27
+     - start raised during the vdda ramp leaves the front end starved or in its high-current
+       state for that request.
+     - serious
+     - The datasheet gives the power-up sequence. The circuit is unchanged.
+     - No bench. high_current_state stays in signoff/pending.

@@ -45,8 +45,14 @@ The currents come from the CI run of 8d2ffb4 (transistors, extracted fe_core).
 | Current | Figure | Conditions |
 |---|---|---|
 | vdda, converting | 9.56 uA | whole report, 3.3 V, 27 C, typical (transistors, extracted fe_core) |
-| vdda, powered down, clock running | 1.45 to 6.69 nA | all three corners, 6.69 nA at fast_hot (transistors, extracted fe_core) |
+| vdda, powered down, clk running and clk_a held low | 1.45 to 6.69 nA | all three corners, 6.69 nA at fast_hot (transistors, extracted fe_core) |
 | vdda, one request a millisecond | about 5.4 uA | 562 us converting and 438 us powered down, from the two lines above |
+
+Bring vddd up no later than vdda and keep it up while vdda is up. Raise start only after vdda has
+settled within 2.97 to 3.63 V. A request raised while vdda is still rising fails: the front end
+can stay starved or settle in its high-current state for that whole request, and its result
+is wrong. With vddd off the shifters have no defined input, and the analog part can start and
+draw far more than its power-down current.
 
 ## Ports
 
@@ -228,8 +234,9 @@ These rows are not met and stand in signoff/pending, with their best figures:
 | v2 headroom to OTA2's output stage (transistors) | 0.15 V | 0.002 V | fast_hot |
 | Loop recovery after a 1 us kick on vbp (transistors) | 50 us | 57.5 us | fast_hot, 133.8 us at slow_cold |
 
-The front end also has a second stable state at high current. No bench start reaches it with
-today's start-up sequence, but nothing in the circuit detects or leaves it.
+The front end also has a second stable state at high current. A request raised while vdda is
+still rising can reach it, and nothing in the circuit detects or leaves it before that request
+ends.
 
 ## Layout
 

@@ -864,3 +864,21 @@ the model moves mu by 6.7e-4 where 5.4e-4 was measured. The model results of the
 93ce955 at tt, with a pair charge of 0.197 % put in by hand, decode 1757 codes against the
 1752 of that run's report, +0.08 C. The conversion was then refitted from the model with the
 transition charge (`make budget`, `make model-conversion`).
+
+## A request raised during the vdda ramp did not reach the running state
+
+With vddd up and start raised while vdda was still rising, enable stayed high through the ramp
+and the front end did not reach its running point for that request. At most corners it settled
+in its high-current state, and at slow_cold it stayed starved near its zero-current state. The
+request's result was wrong, and the next request, raised with vdda settled, started normally.
+With vddd off and vdda up, the enable shifter had no defined input, and the analog part started
+and drew far more than its power-down current. These runs were made outside the project's
+benches and were not kept, so no figure of them is given here.
+
+Cause: the start-up branch was tested only for an enable edge on a settled vdda. The startup
+and recovery benches raise enable with vdda settled and vddd up, and the ctat bench holds vdda
+at its final value. The order of events during the ramp was not traced.
+
+Fix: none in the circuit yet. The datasheet (section Supplies) now requires vddd to come up no
+later than vdda and start to be raised only after vdda has settled, and high_current_state
+stays in signoff/pending.
