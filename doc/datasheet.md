@@ -40,6 +40,12 @@ vddd signals.
 | vddd | 1.2 V | 1.08 to 1.32 V | logic, low side of the shifters |
 | vss | 0 V | | both |
 
+Bring vddd up no later than vdda and keep it up while vdda is up. Raise start only after vdda has
+settled within 2.97 to 3.63 V. A request raised while vdda is still rising fails: the front end
+can stay starved or settle in its high-current state for that whole request, and its result
+is wrong. With vddd off the shifters have no defined input, and the analog part can start and
+draw far more than its power-down current.
+
 The currents come from the CI run of 8d2ffb4 (transistors, extracted fe_core).
 
 | Current | Figure | Conditions |
@@ -47,12 +53,6 @@ The currents come from the CI run of 8d2ffb4 (transistors, extracted fe_core).
 | vdda, converting | 9.56 uA | whole report, 3.3 V, 27 C, typical (transistors, extracted fe_core) |
 | vdda, powered down, clk running and clk_a held low | 1.45 to 6.69 nA | all three corners, 6.69 nA at fast_hot (transistors, extracted fe_core) |
 | vdda, one request a millisecond | about 5.4 uA | 562 us converting and 438 us powered down, from the two lines above |
-
-Bring vddd up no later than vdda and keep it up while vdda is up. Raise start only after vdda has
-settled within 2.97 to 3.63 V. A request raised while vdda is still rising fails: the front end
-can stay starved or settle in its high-current state for that whole request, and its result
-is wrong. With vddd off the shifters have no defined input, and the analog part can start and
-draw far more than its power-down current.
 
 ## Ports
 
