@@ -253,6 +253,14 @@ report benches are therefore back at reltol 1e-4 with a 10 ns step: 51 to 52 min
 about 205,000 timepoints at each corner, on a loaded machine. The plan's 15 and 25 minutes are
 not met.
 
+On a host that ran the same decks 2.4 to 2.6 times slower than the host of the CI run of
+8d2ffb4, the CI run of a5d3858 failed. The agreement bench, which simulates the same whole
+report as the report bench, passed its 50-minute time-out, and the recovery bench at slow_cold
+passed its default 30 minutes. Both benches now have longer time-outs: 115 minutes for the
+agreement bench, the report bench's own, and 60 minutes for the recovery bench. With them the
+CI run of a3992a7 ended green, with the same figures, but it took 123 minutes. On such a host
+the whole-circuit CPU is over CI's limit as well as over the plan.
+
 ## Start-up bench operating point needs the transient fallback
 
 The sign-off run notes that the start-up bench's operating point converged only through
